@@ -1,29 +1,27 @@
-enable: Suivo LDO, EN rising at 0 and 20 mA, EN toggled, supply brown-out
+enable: Suivo LDO, EN rising at 0 and 20 mA, EN toggled
 *
-* Four independent copies of the regulator in one transient, each with its
+* Three independent copies of the regulator in one transient, each with its
 * own sources; the record ends at 45 us.
 *   XA  VDD at {vdd}; EN rises at 1 us; no load (no sink at all).
 *   XB  VDD at {vdd}; a 20 mA sink present from t = 0; EN rises at 1 us.
 *   XC  VDD at {vdd}; no load; EN rises at 1 us, falls at 20 us and rises
 *       again at 25 us (low for 5 us).
-*   XD  VDD at 1.6 V, falling to 1.2 V from 15 us to 16 us, held to 25 us,
-*       back to 1.6 V from 25 us to 26 us; no load; EN rises at 1 us.
 *
-* Writes four files, each time, then vout iref (V(VOUT) and the drain
+* Writes three files, each time, then vout iref (V(VOUT) and the drain
 * current of the copy's bias reference-branch NMOS XMR), and:
 *   enable_0ma.dat       XA
 *   enable_20ma.dat      XB, also isink (the sink's real current) and iset
 *                        (the programmed current, 20e-3)
 *   enable_toggle.dat    XC
-*   enable_brownout.dat  XD, also vdd
 * Reference windows: the last 2 us of each file (43-45 us), where each copy
 * must be alive (VOUT within 3% of 1.2 V, iref >= 0.5 uA; XB's sink within
-* 2% of iset). vout_peak_v is the highest VOUT over the first three files,
-* brownout_peak_v over the fourth.
+* 2% of iset). vout_peak_v is the highest VOUT over the three files.
 *
 * signoff supplies the models, temperature, {vdd} {vref} {ven} and the
 * cells; ip/ldo.spice is the top level.
 .include ip/ldo.spice
+.param offstate=0
+.include benches/common.inc
 
 * Each copy: an ideal supply; VREF, {vref} behind 10 kOhm; EN from the
 * 1.2 V domain, {ven} behind 1 kOhm with 10 ns edges, and the EN pin's pad
@@ -57,42 +55,6 @@ RENC  ENSC ENC 1k
 CENC  ENC 0 1p
 XC    VDDC 0 VREFC ENC VOUTC ldo
 
-* XD: brown-out 1.6 -> 1.2 -> 1.6 V, EN high from 1 us.
-VDDD  VDDD 0 PWL(0 1.6 15u 1.6 16u 1.2 25u 1.2 26u 1.6)
-VREFD VREFSD 0 {vref}
-RREFD VREFSD VREFD 10k
-VEND  ENSD 0 PWL(0 0 1u 0 1.01u {ven})
-REND  ENSD END 1k
-CEND  END 0 1p
-XD    VDDD 0 VREFD END VOUTD ldo
-
-* Bench load (F7): a 1:1 sg13_hv_nmos current mirror, both devices
-* w=1000u l=1u ng=20 (20 uA/um at 20 mA, VGS 1.2-1.33 V at the corners).
-* XMO sinks the load at D; XMI is its input. An ideal follower (EDI) holds
-* XMI's drain at XMO's drain voltage, so the two share VGS and VDS and the
-* copy is exact from 10 uA to 20 mA at every corner (a plain diode input
-* sits 0.4-0.55 V below VOUT at 0.1 mA and its copy reads 4-5% high, 8-10%
-* at 10 uA).
-* The programmed current enters at G: CG with the two gates integrates it
-* less XMI's current (FMI), a gate servo of 3.5 MHz at 10 uA, 26 MHz at
-* 0.1 mA and about 1 GHz at 20 mA; faster moves of D see a plain mirror.
-* From 0 A the gates must first charge to the threshold, so on a 0.2 mA/us
-* ramp the sink trails by up to 40-55 uA for 0.3 us, as a plain mirror of
-* this size would. XMO stays saturated down to D = 1.0 V
-* (its gate moves under 4 mV from 1.2 V to 1.0 V at 20 mA, ss_hot). BCL
-* clamps G to 0..2 V: the sink holds its current down to D = 0.1-0.2 V and
-* is a switch of a few Ohm below that. RG defines G with no programmed
-* current (1 nA at 1 V).
-.subckt bench_sink D G
-XMO  D  G 0 0 sg13_hv_nmos w=1000u l=1u ng=20
-EDI  DI 0 D 0 1
-VMI  DI DM 0
-XMI  DM G 0 0 sg13_hv_nmos w=1000u l=1u ng=20
-FMI  G 0 VMI 1
-CG   G 0 10p
-RG   G 0 1G
-BCL  G 0 I = max(v(G) - 2.0, 0) + min(v(G), 0)
-.ends bench_sink
 * XB's load: 20 mA programmed from t = 0. VSETB reads it (iset); VISNKB
 * reads the sink's real current (isink).
 ISETB  0 NSETB 20m
@@ -150,25 +112,10 @@ XSINKB NSKB NGB bench_sink
 .nodeset v(xc.xl.xbias.sn)={vdd}
 .nodeset v(xc.xl.xbias.b)=0
 .nodeset v(xc.xl.xbias.bn)={vdd}
-.nodeset v(voutd)=0
-.nodeset v(xd.vfb)=0
-.nodeset v(xd.xl.g1)=1.6
-.nodeset v(xd.xl.xcore.v1)=1.6
-.nodeset v(xd.xl.xcore.vm)=1.6
-.nodeset v(xd.xl.vbp)=1.6
-.nodeset v(xd.xl.xbias.vbpc)=1.6
-.nodeset v(xd.xl.vbn)=0
-.nodeset v(xd.xl.vbnc)=0
-.nodeset v(xd.xl.enh)=0
-.nodeset v(xd.xl.bgood)=0
-.nodeset v(xd.xl.xbias.enb)=1.6
-.nodeset v(xd.xl.xbias.sn)=1.6
-.nodeset v(xd.xl.xbias.b)=0
-.nodeset v(xd.xl.xbias.bn)=1.6
 
-.save v(vouta) v(voutb) v(voutc) v(voutd) v(vddd) i(visnkb) i(vsetb)
+.save v(vouta) v(voutb) v(voutc) i(visnkb) i(vsetb)
 .save @n.xa.xl.xbias.xmr.nsg13_hv_nmos[ids] @n.xb.xl.xbias.xmr.nsg13_hv_nmos[ids]
-.save @n.xc.xl.xbias.xmr.nsg13_hv_nmos[ids] @n.xd.xl.xbias.xmr.nsg13_hv_nmos[ids]
+.save @n.xc.xl.xbias.xmr.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -186,10 +133,6 @@ wrdata enable_20ma.dat vout iref isink iset
 let vout = v(voutc)
 let iref = @n.xc.xl.xbias.xmr.nsg13_hv_nmos[ids]
 wrdata enable_toggle.dat vout iref
-let vout = v(voutd)
-let iref = @n.xd.xl.xbias.xmr.nsg13_hv_nmos[ids]
-let vdd = v(vddd)
-wrdata enable_brownout.dat vout iref vdd
 .endc
 
 .end

@@ -31,26 +31,9 @@ CEN  EN 0 1p
 
 Xdut VDD 0 VREF EN VOUT ldo
 
-* Initial operating point (t = 0, EN low): a guess at the off state.
-* Without it the operating point fails at some corners and ngspice falls
-* back to a transient one (tt: VOUT 0.1 V with EN low).
-* One node a .nodeset line: ngspice 45 ignored some nodes of a line that
-* set several.
-.nodeset v(vout)=0
-.nodeset v(xdut.vfb)=0
-.nodeset v(xdut.xl.g1)={vdd}
-.nodeset v(xdut.xl.xcore.v1)={vdd}
-.nodeset v(xdut.xl.xcore.vm)={vdd}
-.nodeset v(xdut.xl.vbp)={vdd}
-.nodeset v(xdut.xl.xbias.vbpc)={vdd}
-.nodeset v(xdut.xl.vbn)=0
-.nodeset v(xdut.xl.vbnc)=0
-.nodeset v(xdut.xl.enh)=0
-.nodeset v(xdut.xl.bgood)=0
-.nodeset v(xdut.xl.xbias.enb)={vdd}
-.nodeset v(xdut.xl.xbias.sn)={vdd}
-.nodeset v(xdut.xl.xbias.b)=0
-.nodeset v(xdut.xl.xbias.bn)={vdd}
+* Off-state guess
+.param offstate=1
+.include benches/common.inc
 
 .save i(vdd) v(vout) @n.xdut.xl.xbias.xmr.nsg13_hv_nmos[ids]
 

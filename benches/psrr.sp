@@ -20,6 +20,8 @@ psrr: Suivo LDO, supply rejection at 20 mA (small-signal ac on VDD)
 * signoff supplies the models, temperature, {vdd} {vref} {ven} and the
 * cells; ip/ldo.spice is the top level.
 .include ip/ldo.spice
+.param offstate=0
+.include benches/common.inc
 
 * Supply: ideal source at the corner's voltage, the ac stimulus.
 VDD  VDD 0 dc {vdd} ac 1
@@ -50,8 +52,8 @@ Xdut VDD 0 VREF EN VOUT ldo
 .nodeset v(xdut.xl.xbias.sn)=0
 .nodeset v(xdut.xl.xbias.b)={vdd}
 .nodeset v(xdut.xl.xbias.bn)=0
-.nodeset v(xdut.xl.xcore.ssd)=0
-.nodeset v(xdut.xl.xcore.vreff)=0.4
+.nodeset v(xdut.xl.xss.ssd)=0
+.nodeset v(xdut.xl.vreff)=0.4
 .nodeset v(xdut.xl.xcore.vcb)=0.27
 .nodeset v(xdut.xl.xcore.xea.fa)=0.27
 .nodeset v(xdut.xl.xcore.xea.nt)={vdd-0.82}
@@ -60,33 +62,6 @@ Xdut VDD 0 VREF EN VOUT ldo
 * G1 at 20 mA: about 1 V below VDD.
 .nodeset v(xdut.xl.g1)={vdd-1.0}
 
-* Bench load (F7): a 1:1 sg13_hv_nmos current mirror, both devices
-* w=1000u l=1u ng=20 (20 uA/um at 20 mA, VGS 1.2-1.33 V at the corners).
-* XMO sinks the load at D; XMI is its input. An ideal follower (EDI) holds
-* XMI's drain at XMO's drain voltage, so the two share VGS and VDS and the
-* copy is exact from 10 uA to 20 mA at every corner (a plain diode input
-* sits 0.4-0.55 V below VOUT at 0.1 mA and its copy reads 4-5% high, 8-10%
-* at 10 uA).
-* The programmed current enters at G: CG with the two gates integrates it
-* less XMI's current (FMI), a gate servo of 3.5 MHz at 10 uA, 26 MHz at
-* 0.1 mA and about 1 GHz at 20 mA; faster moves of D see a plain mirror.
-* From 0 A the gates must first charge to the threshold, so on a 0.2 mA/us
-* ramp the sink trails by up to 40-55 uA for 0.3 us, as a plain mirror of
-* this size would. XMO stays saturated down to D = 1.0 V
-* (its gate moves under 4 mV from 1.2 V to 1.0 V at 20 mA, ss_hot). BCL
-* clamps G to 0..2 V: the sink holds its current down to D = 0.1-0.2 V and
-* is a switch of a few Ohm below that. RG defines G with no programmed
-* current (1 nA at 1 V).
-.subckt bench_sink D G
-XMO  D  G 0 0 sg13_hv_nmos w=1000u l=1u ng=20
-EDI  DI 0 D 0 1
-VMI  DI DM 0
-XMI  DM G 0 0 sg13_hv_nmos w=1000u l=1u ng=20
-FMI  G 0 VMI 1
-CG   G 0 10p
-RG   G 0 1G
-BCL  G 0 I = max(v(G) - 2.0, 0) + min(v(G), 0)
-.ends bench_sink
 * Programmed current: 20 mA. VSET reads it (iset); VISNK reads the sink's
 * real current (isink).
 ISET  0 NSET 20m

@@ -32,7 +32,7 @@ loop        loop.dat: frequency t1_re t1_im t2_re t2_im (two loop gains);
             unity crossing of T1; gm_db: least gain margin over both at the
             -180 deg crossings (omitted with a note on stderr when there is
             none); i_mp2_ua.
-step        step.dat: time vout iset isink iref i_mp1 i_mp2. Edges from iset
+step, step0 step.dat: time vout iset isink iref i_mp1 i_mp2. Edges from iset
             (suivo.measure.step_edges). Alive: the 1 us before the rising edge.
             undershoot_mv, overshoot_mv: worst over both edges, against the
             mean of the 1 us before each edge; settle_us twice (rising edge,
@@ -47,9 +47,11 @@ startup     startup.dat: time vdd vout iref. Window: last 2 us. settle_us:
             last sample outside +-2% of the mean there, from the ramp start
             (the last sample with vdd <= 0 before it rises); vout_peak_v: max
             vout over the record.
-enable      enable_0ma.dat, enable_20ma.dat (+ isink iset), enable_toggle.dat,
-            enable_brownout.dat: time vout iref. Alive: last 2 us of each.
-            vout_peak_v: max vout over the first three; brownout_peak_v.
+enable      enable_0ma.dat, enable_20ma.dat (+ isink iset), enable_toggle.dat:
+            time vout iref. Alive: last 2 us of each. vout_peak_v: max vout.
+brownout    brownout_0ma.dat, brownout_20ma.dat (+ isink iset): time vout iref
+            vdd. Alive: last 2 us of each. vout_peak_v: max vout over both;
+            peak_0ma_v, peak_20ma_v: each file's.
 iq          iq.dat: time idd vout iref. Window (alive and figure): last
             5 us. iq_ua: mean idd.
 bias_start  bias_start.dat: time en iref (bias alone: no vout check). iref_ua
@@ -160,6 +162,9 @@ def bench_step(d: Path) -> list[tuple[str, float]]:
     r, f = m.step_edges(iset)
     t_r, t_f = float(t[r]), float(t[f])
     pre = means(t, t_r - US, t_r, vout=vout, iref=iref, isink=isink, iset=iset)
+    if not iset[0] > 0:
+        # a step from 0 A: no sink setting to hold before the edge
+        pre.pop("isink"), pre.pop("iset")
     check_alive(f"the 1 us before the rising edge at {t_r / US:.4g} us", **pre)
     drops, rises, settles = [], [], []
     for name, t0, t1 in (("rising", t_r, t_f), ("falling", t_f, float(t[-1]))):
@@ -211,18 +216,30 @@ def bench_startup(d: Path) -> list[tuple[str, float]]:
     return [("settle_us", settle / US), ("vout_peak_v", float(np.max(vout)))]
 
 
-def bench_enable(d: Path) -> list[tuple[str, float]]:
+def peaks_alive(d: Path, names: tuple[str, ...], loaded: tuple[str, ...]) -> dict[str, float]:
+    """Highest VOUT of each named record, each alive over its last 2 us."""
     peaks = {}
-    for name in ("enable_0ma", "enable_20ma", "enable_toggle", "enable_brownout"):
-        sink = ("isink", "iset") if name == "enable_20ma" else ()
+    for name in names:
+        sink = ("isink", "iset") if name in loaded else ()
         t, vout, iref, *rest = tran(d / f"{name}.dat", "vout", "iref", *sink)
         t0, t1 = m.last_window(t, 2 * US)
         w = means(t, t0, t1, vout=vout, iref=iref, **dict(zip(sink, rest)))
         check_alive(f"last 2 us of {name}.dat", **w)
         peaks[name] = float(np.max(vout))
+    return peaks
+
+
+def bench_enable(d: Path) -> list[tuple[str, float]]:
+    peaks = peaks_alive(d, ("enable_0ma", "enable_20ma", "enable_toggle"), ("enable_20ma",))
+    return [("vout_peak_v", max(peaks.values()))]
+
+
+def bench_brownout(d: Path) -> list[tuple[str, float]]:
+    peaks = peaks_alive(d, ("brownout_0ma", "brownout_20ma"), ("brownout_20ma",))
     return [
-        ("vout_peak_v", max(peaks["enable_0ma"], peaks["enable_20ma"], peaks["enable_toggle"])),
-        ("brownout_peak_v", peaks["enable_brownout"]),
+        ("vout_peak_v", max(peaks.values())),
+        ("peak_0ma_v", peaks["brownout_0ma"]),
+        ("peak_20ma_v", peaks["brownout_20ma"]),
     ]
 
 
@@ -257,9 +274,11 @@ BENCHES = {
     "dc": bench_dc,
     "loop": bench_loop,
     "step": bench_step,
+    "step0": bench_step,
     "psrr": bench_psrr,
     "startup": bench_startup,
     "enable": bench_enable,
+    "brownout": bench_brownout,
     "iq": bench_iq,
     "bias_start": bench_bias_start,
 }

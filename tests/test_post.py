@@ -235,22 +235,31 @@ def startup_records(drift=0.0):
     }}
 
 
-ENABLE_FILES = ("enable_0ma.dat", "enable_20ma.dat", "enable_toggle.dat", "enable_brownout.dat")
+ENABLE_FILES = ("enable_0ma.dat", "enable_20ma.dat", "enable_toggle.dat")
+BROWNOUT_FILES = ("brownout_0ma.dat", "brownout_20ma.dat")
 
 
-def enable_records(peaks=(1.25, 1.22, 1.28, 1.31)):
+def peak_records(files, peaks):
     t = grid(20, 10)
     out = {}
-    for name, peak in zip(ENABLE_FILES, peaks):
+    for name, peak in zip(files, peaks):
         cols = {"time": t, "vout": pwl(t, (0, 0), (2, peak), (4, 1.2), (20, 1.2)),
                 "iref": np.full_like(t, 2e-6)}
-        if name == "enable_20ma.dat":
+        if "20ma" in name:
             cols["isink"] = np.full_like(t, 20.1e-3)
             cols["iset"] = np.full_like(t, 20e-3)
-        if name == "enable_brownout.dat":
+        if name.startswith("brownout"):
             cols["vdd"] = pwl(t, (0, 1.6), (8, 1.6), (9, 1.2), (11, 1.2), (12, 1.6), (20, 1.6))
         out[name] = cols
     return out
+
+
+def enable_records(peaks=(1.25, 1.22, 1.28)):
+    return peak_records(ENABLE_FILES, peaks)
+
+
+def brownout_records(peaks=(1.24, 1.31)):
+    return peak_records(BROWNOUT_FILES, peaks)
 
 
 def iq_records():
@@ -283,7 +292,9 @@ BENCHES = {
     "step": (step_records, step_figures()),
     "psrr": (psrr_records, psrr_figures()),
     "startup": (startup_records, [("settle_us", 10.08 - 2.0, 0.011), ("vout_peak_v", 1.25, 1e-9)]),
-    "enable": (enable_records, [("vout_peak_v", 1.28, 1e-9), ("brownout_peak_v", 1.31, 1e-9)]),
+    "enable": (enable_records, [("vout_peak_v", 1.28, 1e-9)]),
+    "brownout": (brownout_records, [("vout_peak_v", 1.31, 1e-9), ("peak_0ma_v", 1.24, 1e-9),
+                                    ("peak_20ma_v", 1.31, 1e-9)]),
     "iq": (iq_records, [("iq_ua", 38.2, 1e-6)]),
     "bias_start": (bias_start_records, [("iref_ua", 2.0, 1e-9), ("iref_ua", 3.0, 1e-9)]),
 }
@@ -395,7 +406,8 @@ DEAD = [
     ("enable", "enable_0ma.dat", "vout", set_to(0.0)),
     ("enable", "enable_20ma.dat", "isink", scaled(0.9)),
     ("enable", "enable_toggle.dat", "iref", set_to(1e-9)),
-    ("enable", "enable_brownout.dat", "vout", scaled(0.9)),
+    ("brownout", "brownout_0ma.dat", "vout", scaled(0.9)),
+    ("brownout", "brownout_20ma.dat", "isink", scaled(0.9)),
     ("iq", "iq.dat", "vout", set_to(0.0)),
     ("iq", "iq.dat", "iref", set_to(1e-9)),
 ]
@@ -527,13 +539,20 @@ def test_startup_refuses_when_not_settled(tmp_path):
 
 
 @pytest.mark.parametrize("peaks, expected", [
-    ((1.25, 1.22, 1.28, 1.31), (1.28, 1.31)),
-    ((1.30, 1.22, 1.25, 1.21), (1.30, 1.21)),
-    ((1.21, 1.29, 1.25, 1.24), (1.29, 1.24)),
+    ((1.25, 1.22, 1.28), 1.28),
+    ((1.30, 1.22, 1.25), 1.30),
+    ((1.21, 1.29, 1.25), 1.29),
 ])
 def test_enable_peaks(tmp_path, peaks, expected):
     result = run_post("enable", write_records(tmp_path, enable_records(peaks)))
-    assert_figures(result, [("vout_peak_v", expected[0], 1e-9), ("brownout_peak_v", expected[1], 1e-9)])
+    assert_figures(result, [("vout_peak_v", expected, 1e-9)])
+
+
+@pytest.mark.parametrize("peaks", [(1.24, 1.31), (1.31, 1.24)])
+def test_brownout_worst_of_both(tmp_path, peaks):
+    result = run_post("brownout", write_records(tmp_path, brownout_records(peaks)))
+    assert_figures(result, [("vout_peak_v", 1.31, 1e-9), ("peak_0ma_v", peaks[0], 1e-9),
+                            ("peak_20ma_v", peaks[1], 1e-9)])
 
 
 @pytest.mark.parametrize("before, after", [(2e-6, 3e-6), (3e-6, 0.2e-6)])

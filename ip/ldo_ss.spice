@@ -1,0 +1,77 @@
+* ldo_ss: soft start on VREF and the dropout clamp (stays a schematic cell)
+.subckt ldo_ss VDD VSS VREF VFB VREFF ENH BGOOD VBP
+* Soft start (F6): VREF reaches the EA through 250 kOhm and 4 pF (tau 1 us,
+* about 1.8 us at ss_cold with the resistor and capacitor at their worst).
+* The capacitor is held empty while ENH or BGOOD is low, so the EA's
+* reference starts from 0 V after every enable, supply ramp or brown-out
+* that stops the bias. With tau = 2 us the supply-ramp settling reached
+* 24.4 us at ss_cold (the bias starts only at 1.36 V there): over 20 us.
+* rhigh 0.5u wide: 1360 Ohm/sq, 2 x 42u in series = 250 kOhm (no DC current).
+XRS1  VREF RS1  VSS rhigh w=0.5u l=42u b=0
+XRS2  RS1  VREFF VSS rhigh w=0.5u l=42u b=0
+* 4 pF: 51.6u x 51.6u of cmim at 1.5 fF/um^2.
+XCS   VREFF VSS cap_cmim w=51.6u l=51.6u
+* Discharge: NAND(ENH, BGOOD) drives the switch. Driven from VDD, so it
+* works from about 0.8 V of supply, before the bias can start.
+XMD1  SSD ENH   VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMD2  SSD BGOOD VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMD3  SSD ENH   ND4 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMD4  ND4 BGOOD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* Switch: a few kOhm on, empties 4 pF in about 100 ns.
+XMSS  VREFF SSD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+*
+* Dropout clamp (anti-windup of the soft start): while VFB rises above
+* VLIM = 0.3 VDD, that is VOUT above 0.9 VDD, VREFF is pulled down, so the
+* loop keeps the pass devices out of saturation instead of driving V1 and
+* G1 to the rail. In regulation (VDD >= 1.6 V: VLIM >= 0.48 V, VFB 0.4 V) it
+* is off. In brown-outs to 1.2 V and 1.1 V (design runs, four corners) VOUT
+* sat at 1.11-1.14 V and 1.07-1.10 V; when the supply returns VREFF climbs
+* back to VREF through the soft-start RC and VOUT follows it without
+* overshoot, whatever the supply's slope. Without it VOUT sat at VDD with
+* V1 at 0.25-0.37 V and G1 down to 0.12 V, and rose with the returning
+* supply to 1.33-1.36 V before the loop recovered.
+* It senses VFB, not VREFF: a first cut with its gate on VREFF (250 kOhm)
+* carried the pair's supply ripple into the reference (psrr_10k 2-3.7 dB
+* lower); on VFB (23 kOhm, inside the loop) psrr_10k is 0.1-0.4 dB above
+* that of the core without the clamp.
+* Divider: 10 rhigh units of w=0.5u l=100u (about 300 kOhm each), 3 below
+* VLIM and 7 above, so 0.3 is a ratio of like units; 3 MOhm: 0.6 uA at
+* 1.8 V. XMLE cuts it while BGOOD is low (EN low or the bias not running):
+* no current with EN low. Switched by ENH instead, it collapsed the time
+* step on an EN edge at ff_hot (enable bench, copy XC).
+XRL1  VDD  RL1  VSS rhigh w=0.5u l=100u b=0
+XRL2  RL1  RL2  VSS rhigh w=0.5u l=100u b=0
+XRL3  RL2  RL3  VSS rhigh w=0.5u l=100u b=0
+XRL4  RL3  RL4  VSS rhigh w=0.5u l=100u b=0
+XRL5  RL4  RL5  VSS rhigh w=0.5u l=100u b=0
+XRL6  RL5  RL6  VSS rhigh w=0.5u l=100u b=0
+XRL7  RL6  VLIM VSS rhigh w=0.5u l=100u b=0
+XRL8  VLIM RL8  VSS rhigh w=0.5u l=100u b=0
+XRL9  RL8  RL9  VSS rhigh w=0.5u l=100u b=0
+XRL10 RL9  RLE  VSS rhigh w=0.5u l=100u b=0
+XMLE  RLE  BGOOD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* Comparator with a dead zone: a PMOS pair (VFB against VLIM) on a tail of
+* one VBP unit. XMCM/XMCO copy the VFB side's current onto Y against the
+* VLIM side's; only the excess of the VLIM side flows into the diode XMCD
+* and XMCK copies it 1:1 onto VREFF. While VFB is below VLIM, XMCO takes
+* the VLIM side's whole current in triode, Y sits within 35 mV of VSS and
+* XMCK draws leakage only. The threshold is VFB = VLIM whatever the tail
+* carries (at 1.2 V of supply, ss_cold, the tail has about 0.1 V).
+* Pair 16u/1u: weak inversion, low VSG for headroom at 1.2 V of supply;
+* wells on the common source, as in the EA.
+* Copy 1:1 of a one-unit tail: XMCK sinks at most one unit (0.68-1.35 uA),
+* so VREFF can be pulled 0.17-0.34 V below VREF against the 250 kOhm, and
+* falls no faster than about 0.25 V/us (4 pF). The output has no pull-down
+* (the divider's 11 uA into 100 pF), so a faster clamp overshoots it
+* downwards: a 2:1 copy of a two-unit tail rang through the regulator for
+* the whole brown-out, and this one dips once (1.07 V at ss_cold, 1.2 V of
+* supply) before VOUT settles. A half copy held VREFF only down to 0.36 V
+* at ss_cold and let a brown-out to 1.1 V wind the loop up (docs/failures.md).
+XMCT  CS   VBP  VDD VDD sg13_hv_pmos w=2u l=2u ng=1
+XMCA  YA   VFB  CS  CS  sg13_hv_pmos w=16u l=1u ng=2
+XMCB  Y    VLIM CS  CS  sg13_hv_pmos w=16u l=1u ng=2
+XMCM  YA   YA   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMCO  Y    YA   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMCD  Y    Y    VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMCK  VREFF Y   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+.ends ldo_ss
