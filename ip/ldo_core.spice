@@ -30,8 +30,7 @@ XCQ   G1 VM cap_cmim w=8u l=8u
 * single integrator (G1 follows VOUT above 1 MHz), which gives that loop
 * its margin; Rm's zero lies near 25 MHz.
 XCM   G1 NCM cap_cmim w=60u l=60u
-XRM1  NCM NRM VSS rppd w=1u l=2u b=0
-XRM2  NRM VOUT VSS rppd w=1u l=2u b=0
+XRM   NCM VOUT VSS rppd w=2u l=9u b=0   ; 4.5 squares, 1.17 kOhm of body: its two heads add 35 Ohm (3%)
 *
 * Power-down pull-ups: V1 and G1 held at VDD (MP1, MP2 off) while ENH is low
 * or the bias is not up.
