@@ -11,18 +11,27 @@ REN ENS ENP 1k
 
 xbias VDD 0 ENP ENH BGOOD VBP VBN VBNC ldo_bias
 
-* Core loads on the bias lines (kit devices, as the core presents them)
-* VBP: 14 PMOS units w=2u l=2u from VDD into a diode-connected NMOS
-XLP  VPD VBP VDD VDD sg13_hv_pmos w=2u l=2u m=14
-XLPD VPD VPD 0   0   sg13_hv_nmos w=14u l=2u
-* VBN and VBNC: 20 NMOS sinks w=1u l=2u under 20 cascodes w=2u l=1u
-XLNC VDD VBNC VNS 0 sg13_hv_nmos w=2u l=1u m=20
-XLNS VNS VBN  0   0 sg13_hv_nmos w=1u l=2u m=20
-* ENH and BGOOD: two inverter-sized gates each
-XLEP ENHL ENH VDD VDD sg13_hv_pmos w=1u l=0.5u m=2
-XLEN ENHL ENH 0   0   sg13_hv_nmos w=0.5u l=0.5u m=2
-XLGP BGL BGOOD VDD VDD sg13_hv_pmos w=1u l=0.5u m=2
-XLGN BGL BGOOD 0   0   sg13_hv_nmos w=0.5u l=0.5u m=2
+* Loads on the bias lines, as the regulator presents them: each line's gates
+* summed into one kit device of the same L, with its source and drain where
+* the regulator puts them. VBN drives nothing outside ldo_bias.
+* VBP: M9 6u/2u, M22 8u/2u, the soft start's XMCT and XMGT 2u/2u each, all
+* from VDD. Their drains go to a diode, as M22's does to M23.
+XLP  VPD VBP VDD VDD sg13_hv_pmos w=18u l=2u ng=8
+XLPD VPD VPD 0   0   sg13_hv_nmos w=9u l=2u ng=1
+* VBNC: the cascodes M14 and M15 (24u/1u each) and M21C (100u/1u), drains
+* near VDD. Their sources are fold nodes sunk by M12/M13, whose gate comes
+* from VBP through M22/M23: here a sink on the diode above.
+XLNC VDD VBNC VNS 0 sg13_hv_nmos w=148u l=1u ng=14
+XLNS VNS VPD  0   0 sg13_hv_nmos w=27u l=2u ng=3
+* ENH: XMU1 and XMU3 (1u and 4u) in the core, XMD1 and XMD3 in the soft
+* start, and the 20 fF wire to the core
+XLEP ENHL ENH VDD VDD sg13_hv_pmos w=6u l=0.45u ng=3
+XLEN ENHL ENH 0   0   sg13_hv_nmos w=1u l=0.45u ng=1
+CWE  ENH 0 20f
+* BGOOD: XMU2 and XMU4 (1u and 4u) in the core, XMD2, XMD4 and XMLE in the
+* soft start
+XLGP BGL BGOOD VDD VDD sg13_hv_pmos w=6u l=0.45u ng=3
+XLGN BGL BGOOD 0   0   sg13_hv_nmos w=2u l=0.45u ng=2
 
 .save v(VDD) v(ENP) @n.xbias.xmr.nsg13_hv_nmos[ids]
 

@@ -14,7 +14,7 @@
 * to core), VREFF 10 fF (soft start to core).
 .subckt ldo_open VDD VSS VREF EN VOUT VSNO VSNS VFBD VFBG
 XBIAS VDD VSS EN ENH BGOOD VBP VBN VBNC ldo_bias
-XSS   VDD VSS VREF VFBG VREFF ENH BGOOD VBP ldo_ss
+XSS   VDD VSS VREF VFBG G1 VREFF ENH BGOOD VBP ldo_ss
 XCORE VDD VSS VREFF VFBG VOUT VSNS G1 ENH BGOOD VBP VBN VBNC ldo_core
 XPASS VDD G1 VOUT ldo_pass
 XDIV  VSNS VFBD VSS ldo_div

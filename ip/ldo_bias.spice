@@ -104,7 +104,8 @@ XMN4  VBPC VBN  VSS VSS sg13_hv_nmos w=1u l=2u ng=1  ; 1 uA copy of Iref
 
 * ---- start-up
 XMSL  SN   VSS  VDD VDD sg13_hv_pmos w=0.3u l=50u ng=1 ; leaker, 65-155 nA over the corners: SN high unless iref flows
-XMSD  SN   VBN  VSS VSS sg13_hv_nmos w=1u l=4u ng=1  ; Iref/2 copy: beats the leaker once iref > about 0.3 uA
+XMSC  SN   VBNC SD  VSS sg13_hv_nmos w=1u l=1u ng=1  ; cascode at the core's density: the sense reads zero until VBNC lets the cascodes conduct
+XMSD  SD   VBN  VSS VSS sg13_hv_nmos w=1u l=4u ng=1  ; Iref/2 copy: beats the leaker once iref > about 0.3 uA
 XCSN  VDD  SN   cap_cmim w=7u l=7u                   ; 75 fF: SN follows VDD at power-up (inject at once)
 XMS1  VBP  SN   ST  VSS sg13_hv_nmos w=0.3u l=10u ng=1 ; injects 1-3 uA into XMP2's diode while SN high: weak, no overshoot
 XMS2  VBPC SN   ST  VSS sg13_hv_nmos w=0.3u l=10u ng=1 ; and pulls VBPC, so the PMOS cascodes conduct
@@ -114,6 +115,7 @@ XMS3  ST   ENH  VSS VSS sg13_hv_nmos w=1u l=1u ng=1    ; no start-up while EN is
 XMDB  B    VBP  VDD VDD sg13_hv_pmos w=1u l=2u ng=1  ; about Iref/2 into XCB
 XCB   B    VSS  cap_cmim w=22u l=22u                 ; 0.73 pF: 0.5-2 us from 0 to the inverter threshold
 XMBR  B    SN   VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ; empties B while the reference is off
+XMBE  B    ENB  VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ; and at once when EN falls
 XMB1  BN   B    VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1  ; long: small crowbar while B ramps
 XMB2  BN   B    VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1  ; long, as XMB1
 XCBN  VDD  BN   cap_cmim w=7u l=7u                   ; BN follows VDD at power-up: BGOOD low

@@ -1,5 +1,5 @@
 * ldo_ss: soft start on VREF and the dropout clamp (stays a schematic cell)
-.subckt ldo_ss VDD VSS VREF VFB VREFF ENH BGOOD VBP
+.subckt ldo_ss VDD VSS VREF VFB G1 VREFF ENH BGOOD VBP
 * Soft start (F6): VREF reaches the EA through 250 kOhm and 4 pF (tau 1 us,
 * about 1.8 us at ss_cold with the resistor and capacitor at their worst).
 * The capacitor is held empty while ENH or BGOOD is low, so the EA's
@@ -7,7 +7,7 @@
 * that stops the bias. With tau = 2 us the supply-ramp settling reached
 * 24.4 us at ss_cold (the bias starts only at 1.36 V there): over 20 us.
 * rhigh 0.5u wide: 1360 Ohm/sq, 2 x 42u in series = 250 kOhm (no DC current).
-XRS1  VREF RS1  VSS rhigh w=0.5u l=42u b=0
+XRS1  RS0  RS1  VSS rhigh w=0.5u l=42u b=0
 XRS2  RS1  VREFF VSS rhigh w=0.5u l=42u b=0
 * 4 pF: 51.6u x 51.6u of cmim at 1.5 fF/um^2.
 XCS   VREFF VSS cap_cmim w=51.6u l=51.6u
@@ -19,6 +19,14 @@ XMD3  SSD ENH   ND4 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMD4  ND4 BGOOD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * Switch: a few kOhm on, empties 4 pF in about 100 ns.
 XMSS  VREFF SSD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* VREF isolation: the resistor is cut from the pin while the switch above
+* empties the capacitor, so the pin draws no current with EN low (1.6 uA
+* into the grounded 250 kOhm before). The switch sits at the pin's end,
+* where its gate's supply ripple meets the pin's low impedance, not the
+* filter node.
+XMI1  RUN SSD VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMI2  RUN SSD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMSI  VREF RUN RS0 VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; tens of kOhm at 1.2 V of supply, against 250 kOhm that carries no DC
 *
 * Dropout clamp (anti-windup of the soft start): while VFB rises above
 * VLIM = 0.3 VDD, that is VOUT above 0.9 VDD, VREFF is pulled down, so the
@@ -47,8 +55,8 @@ XRL5  RL4  RL5  VSS rhigh w=0.5u l=100u b=0
 XRL6  RL5  RL6  VSS rhigh w=0.5u l=100u b=0
 XRL7  RL6  VLIM VSS rhigh w=0.5u l=100u b=0
 XRL8  VLIM RL8  VSS rhigh w=0.5u l=100u b=0
-XRL9  RL8  RL9  VSS rhigh w=0.5u l=100u b=0
-XRL10 RL9  RLE  VSS rhigh w=0.5u l=100u b=0
+XRL9  RL8  VLO  VSS rhigh w=0.5u l=100u b=0
+XRL10 VLO  RLE  VSS rhigh w=0.5u l=100u b=0
 XMLE  RLE  BGOOD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * Comparator with a dead zone: a PMOS pair (VFB against VLIM) on a tail of
 * one VBP unit. XMCM/XMCO copy the VFB side's current onto Y against the
@@ -74,4 +82,31 @@ XMCM  YA   YA   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMCO  Y    YA   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMCD  Y    Y    VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMCK  VREFF Y   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+*
+* Saturation clamp (anti-windup under load). Under 20 mA the output falls
+* below 0.9 VDD in a brown-out, so the dropout clamp stays off, and the loop
+* winds up with G1 at VSS. G1 below VLO = 0.1 VDD means the loop has run out
+* of gate drive, whatever the load: in regulation G1 stays at or above
+* 0.44 V (20 mA, 1.6 V, ss_cold), against VLO = 0.16 V there.
+* G1 detector: a PMOS pair (G1 against VLO) on one VBP unit; the G1 side's
+* current, mirrored through XMGK and XMEP, is the tail of the error pair
+* below, so that pair carries nothing in regulation.
+XMGT  CG   VBP  VDD VDD sg13_hv_pmos w=2u l=2u ng=1
+XMGA  VSS  VLO  CG  CG  sg13_hv_pmos w=8u l=1u ng=1
+XMGB  Z    G1   CG  CG  sg13_hv_pmos w=8u l=1u ng=1
+XMGD  Z    Z    VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMGK  P    Z    VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMEP  P    P    VDD VDD sg13_hv_pmos w=2u l=2u ng=1
+XMEQ  CE   P    VDD VDD sg13_hv_pmos w=8u l=2u ng=4
+* Error comparator, built as the dropout clamp's (VREFF against VFB): only
+* the excess of the VFB side is copied onto VREFF, so VREFF is pulled down
+* to a few tens of mV above VFB and stays there, with G1 at VSS and the
+* output as high as the pass devices allow. Its gate sits on VREFF, but
+* with no tail current in regulation it adds no supply ripple there.
+XMEA  YE   VREFF CE CE  sg13_hv_pmos w=16u l=1u ng=2
+XMEB  W    VFB  CE  CE  sg13_hv_pmos w=16u l=1u ng=2
+XMEM  YE   YE   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMEO  W    YE   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMED  W    W    VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMEK  VREFF W   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 .ends ldo_ss
