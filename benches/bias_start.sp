@@ -1,12 +1,13 @@
 bias_start: ldo_bias start-up on a supply ramp, then EN low for 10 us
 * The cell, the models, the temperature and {vdd} {ven} come from signoff.
 * VDD ramps 0 -> {vdd} in 10 us with EN already high; EN low at 40 us for
-* 10 us, high again at 50 us; end at 80 us. iref is XMR's drain current,
-* the reference-branch current of the self-biased reference.
+* 10 us, high again at 50 us; a short EN-low pulse from 65 us to 65.3 us;
+* end at 80 us. iref is XMR's drain current, the reference-branch current
+* of the self-biased reference; enh and bgood are V(ENH) and V(BGOOD).
 
 VDD VDD 0 PWL(0 0 10u {vdd} 80u {vdd})
 * EN from the 1.2 V domain: {ven} behind 1 kOhm, 10 ns edges
-VEN ENS 0 PWL(0 {ven} 40u {ven} 40.01u 0 50u 0 50.01u {ven} 80u {ven})
+VEN ENS 0 PWL(0 {ven} 40u {ven} 40.01u 0 50u 0 50.01u {ven} 65u {ven} 65.01u 0 65.3u 0 65.31u {ven} 80u {ven})
 REN ENS ENP 1k
 
 xbias VDD 0 ENP ENH BGOOD VBP VBN VBNC ldo_bias
@@ -33,7 +34,7 @@ CWE  ENH 0 20f
 XLGP BGL BGOOD VDD VDD sg13_hv_pmos w=6u l=0.45u ng=3
 XLGN BGL BGOOD 0   0   sg13_hv_nmos w=2u l=0.45u ng=2
 
-.save v(VDD) v(ENP) @n.xbias.xmr.nsg13_hv_nmos[ids]
+.save v(VDD) v(ENP) v(ENH) v(BGOOD) @n.xbias.xmr.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -43,7 +44,9 @@ tran 2n 80u 0 10n
 let vdd = v(VDD)
 let en = v(ENP)
 let iref = @n.xbias.xmr.nsg13_hv_nmos[ids]
-wrdata bias_start.dat vdd en iref
+let enh = v(ENH)
+let bgood = v(BGOOD)
+wrdata bias_start.dat vdd en iref enh bgood
 .endc
 
 .end

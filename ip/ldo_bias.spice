@@ -115,7 +115,7 @@ XMS3  ST   ENH  VSS VSS sg13_hv_nmos w=1u l=1u ng=1    ; no start-up while EN is
 XMDB  B    VBP  VDD VDD sg13_hv_pmos w=1u l=2u ng=1  ; about Iref/2 into XCB
 XCB   B    VSS  cap_cmim w=22u l=22u                 ; 0.73 pF: 0.5-2 us from 0 to the inverter threshold
 XMBR  B    SN   VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ; empties B while the reference is off
-XMBE  B    ENB  VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ; and at once when EN falls
+XMBE  B    ENB  VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1  ; and at once when ENH falls, within a 10 ns glitch of ENH
 XMB1  BN   B    VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1  ; long: small crowbar while B ramps
 XMB2  BN   B    VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1  ; long, as XMB1
 XCBN  VDD  BN   cap_cmim w=7u l=7u                   ; BN follows VDD at power-up: BGOOD low

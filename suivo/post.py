@@ -252,7 +252,7 @@ def bench_iq(d: Path) -> list[tuple[str, float]]:
 
 
 def bench_bias_start(d: Path) -> list[tuple[str, float]]:
-    t, en, iref = tran(d / "bias_start.dat", "en", "iref")
+    t, vdd, en, iref, enh, bgood = tran(d / "bias_start.dat", "vdd", "en", "iref", "enh", "bgood")
     high = float(np.max(en))
     if not high > 0:
         raise m.Undecidable("EN is never high")
@@ -263,9 +263,25 @@ def bench_bias_start(d: Path) -> list[tuple[str, float]]:
     t0, t1 = m.last_window(t, 2 * US)
     if np.any(en[t >= t0] < high / 2):
         raise m.Undecidable("EN is not high over the last 2 us")
+    pulse = t >= t_fall + 20 * US
+    try:
+        t_pulse = m.first_fall(t[pulse], en[pulse], high / 2)
+    except (IndexError, m.Undecidable):
+        raise m.Undecidable("no short EN-low pulse 20 us after EN's first fall") from None
+    window = (t >= t_pulse) & (t <= t_pulse + 2 * US)
+    level = float(np.mean(vdd[window])) / 2
+    before = (t >= t_pulse - 1 * US) & (t < t_pulse)
+    if not (np.all(bgood[before] > level) and np.all(enh[before] > level)):
+        raise m.Undecidable("ENH or BGOOD is not high before the short EN-low pulse")
+    try:
+        t_enh = m.first_fall(t[window], enh[window], level)
+        t_bgood = m.first_fall(t[window], bgood[window], level)
+    except m.Undecidable:
+        raise m.Undecidable("ENH or BGOOD does not fall within 2 us of the short EN-low pulse") from None
     return [
         ("iref_ua", m.window_mean(t, iref, t_fall - 2 * US, t_fall) / US),
         ("iref_ua", m.window_mean(t, iref, t0, t1) / US),
+        ("bgood_lag_ns", (t_bgood - t_enh) * 1e9),
     ]
 
 
