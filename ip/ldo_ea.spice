@@ -72,11 +72,6 @@ XM22  VBS VBP VDD VDD sg13_hv_pmos w=8u l=2u ng=4
 XM23  VBS VBS VSS VSS sg13_hv_nmos w=17.5u l=10u ng=1
 XM12  FA  VBS VSS VSS sg13_hv_nmos w=70u l=10u ng=4
 XM13  VCB VBS VSS VSS sg13_hv_nmos w=70u l=10u ng=4
-* VBN's load: the reference in ldo_bias started in the step bench at ss_cold
-* with the first cut's 0.7 pF of sink gates on VBN; with VBN unloaded it
-* stayed off (VBN at 1.3-1.4 V, iref 0) for 30 us. 0.1 pF was enough;
-* 0.3 pF (14u x 14u cmim) gives the first cut's start-up times.
-XCVBN VBN VSS cap_cmim w=14u l=14u
 * Cascodes: 12 units of the VBNC density (2u/1u per uA). gm15, the current
 * buffer's transconductance, is about 200 uS: gm15/Cc near 10 MHz.
 XM14  VM  VBNC FA  VSS sg13_hv_nmos w=24u l=1u ng=2
