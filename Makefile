@@ -7,6 +7,7 @@
 #   make crossings       shortest benches at the crossings of the ranges (outside CI),
 #                        recorded in sweeps/crossings.txt, failures too
 #   make plots           the datasheet's plots (docs/img/*.png) from runs at tt
+#   make layout          the drawn core (build/gds/ldo_core.gds, doc/img/ldo_core.png)
 #
 # signoff (on PATH) is the project's sign-off; only its last line SIGNOFF PASS
 # is signed off. Python packages: numpy, scipy, pytest (installed by `make deps`).
@@ -16,7 +17,7 @@ CONFIG := signoff/ldo.toml
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: all main deps test check sim plots crossings clean
+.PHONY: all main deps test check sim plots crossings layout clean
 
 all: main
 
@@ -49,6 +50,14 @@ crossings: deps
 plots: deps
 	for b in step loop psrr startup; do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
 	$(PYTHON) docs/plots.py
+
+# KLayout keeps its settings under HOME; give it its own under build so that
+# it runs with an empty HOME as well.
+layout:
+	mkdir -p build/gds build/klayout
+	HOME=$(CURDIR)/build/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	klayout -zz -r layout/ldo_core.py
 
 clean:
 	rm -rf build
