@@ -129,6 +129,8 @@ not built yet; CI prints it.
   tests/cases/ the records that the project wrote for them.
 - signoff/: the configuration, the locked limits' copy and the pending list;
   tests/faults/ the planted faults.
+- layout/: ldo_core.py draws the core (`make layout`); its checks are in
+  signoff/ldo_core.toml and its notes in doc/ldo_core_layout.md.
 - sweeps/: runs outside CI (`make crossings`) and their records.
 - docs/: review.md (the review's findings F1-F8 and the runs that answer
   them), failures.md (each design failure, its cause and fix), plots.py and

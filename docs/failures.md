@@ -166,3 +166,21 @@ only by raising the overshoot). The undershoot at ss_cold grew from 168 to
 177 mV because the first cut's small sinks let FA's jump lift VBN by 11 mV
 through their Cgd, which helped V1 down; the long sinks lose about half of
 that lift.
+
+## Layout (ldo_core)
+
+23. **M1.b and V1.b in MP2's row** (34 and 4 errors, `signoff run
+    signoff/ldo_core.toml --only drc`, first run of the drawn core). At
+    l = 0.4 um a gate's riser lies 0.39 um from the stripe beside it. Gate
+    vias on the V1 track had 0.165 um of Metal1 to the passing drain risers,
+    and the dummies' gate vias sat 0.2 um from the VDD stripes' vias on the
+    same track. Fix: Metal1 pads of Via1 enclose the cut by 0.01 um at the
+    sides and 0.05 um at the ends, and a short dummy gate joins its
+    neighbouring stripe's riser on Metal1 instead of taking a via.
+24. **V3.a, one Via3 of 0.19 x 0.20 um.** A capacitor strap landed on its
+    own net's spine 10 nm from that net's PMOS track landing, and the two
+    Via3 merged. Fix: a strap keeps clear of its own net's landings as well
+    as those to its left, and cut centres are snapped to the 5 nm grid.
+25. **TV1.d at the three capacitor top-plate leads.** TopMetal1 enclosed
+    TopVia1 by 0.39 um (rule 0.42 um). Fix: the lead reaches 0.49 um past
+    the via.
