@@ -30,7 +30,7 @@ loop: Suivo LDO, loop gain at two break points (Middlebrook double injection)
 *   iref   drain current of the bias reference-branch NMOS (XMR)
 *   isink  the sink's real current (0 with no sink)
 *   iset   the programmed sink current, {iload}
-*   i_mp2  drain current of the auxiliary pass device MP2, positive
+*   i_mp2  MP2's drain current, positive: the divider's and the sink's less MP1's
 * and loop.dat: frequency t1_re t1_im t2_re t2_im (T of break 1 and 2).
 * The post script checks the regulator alive at this operating point
 * (VOUT within 3%, iref >= 0.5 uA, isink within 2% of iset where iset > 0),
@@ -88,8 +88,8 @@ IB2  0 VSNS dc 0 ac 0
 .nodeset v(xdut.xss.ssd)=0
 .nodeset v(xdut.vreff)=0.4
 .nodeset v(xdut.xcore.vcb)=0.27
-.nodeset v(xdut.xcore.xea.fa)=0.27
-.nodeset v(xdut.xcore.xea.nt)={vdd-0.82}
+.nodeset v(xdut.xcore.xea_fa)=0.27
+.nodeset v(xdut.xcore.xea_nt)={vdd-0.82}
 .nodeset v(xdut.xcore.vm)={vdd-0.9}
 .nodeset v(xdut.xcore.v1)={vdd-0.8}
 * G1 falls with the load that MP1 carries: about VDD - 0.6 V at the mode
@@ -121,8 +121,6 @@ optran 0 0 0 100n 100u 0
 op
 let vout = v(vout)
 let iref = @n.xdut.xbias.xmr.nsg13_hv_nmos[ids]
-* The kit's PMOS reports ids positive when it conducts source to drain.
-let i_mp2 = @n.xdut.xcore.xmp2.nsg13_hv_pmos[ids]
 if iload > 0
   let isink = i(visnk)
   let iset = i(vset)
@@ -130,6 +128,21 @@ else
   let isink = 0
   let iset = 0
 end
+* MP2 lies in the drawn core, whose extracted devices carry no names of
+* their own: its current is what VOUT takes (the divider's, through VB2,
+* and the sink's) less MP1's. The kit's PMOS reports ids positive when it
+* conducts source to drain.
+let i_mp1 = @n.xdut.xpass.xmp1_0.nsg13_hv_pmos[ids]
+let i_mp1 = i_mp1 + @n.xdut.xpass.xmp1_1.nsg13_hv_pmos[ids]
+let i_mp1 = i_mp1 + @n.xdut.xpass.xmp1_2.nsg13_hv_pmos[ids]
+let i_mp1 = i_mp1 + @n.xdut.xpass.xmp1_3.nsg13_hv_pmos[ids]
+let i_mp1 = i_mp1 + @n.xdut.xpass.xmp1_4.nsg13_hv_pmos[ids]
+let i_mp1 = i_mp1 + @n.xdut.xpass.xmp1_5.nsg13_hv_pmos[ids]
+let i_mp1 = i_mp1 + @n.xdut.xpass.xmp1_6.nsg13_hv_pmos[ids]
+let i_mp1 = i_mp1 + @n.xdut.xpass.xmp1_7.nsg13_hv_pmos[ids]
+let i_mp1 = i_mp1 + @n.xdut.xpass.xmp1_8.nsg13_hv_pmos[ids]
+let i_mp1 = i_mp1 + @n.xdut.xpass.xmp1_9.nsg13_hv_pmos[ids]
+let i_mp2 = -i(vb2) + isink - i_mp1
 wrdata loop_op.dat vout iref isink iset i_mp2
 * Break 1: voltage injection, then current injection
 ac dec 20 1e-4 1g

@@ -55,8 +55,8 @@ Xdut VDD 0 VREF EN VOUT ldo
 .nodeset v(xdut.xl.xss.ssd)=0
 .nodeset v(xdut.xl.vreff)=0.4
 .nodeset v(xdut.xl.xcore.vcb)=0.27
-.nodeset v(xdut.xl.xcore.xea.fa)=0.27
-.nodeset v(xdut.xl.xcore.xea.nt)={vdd-0.82}
+.nodeset v(xdut.xl.xcore.xea_fa)=0.27
+.nodeset v(xdut.xl.xcore.xea_nt)={vdd-0.82}
 .nodeset v(xdut.xl.xcore.vm)={vdd-0.9}
 .nodeset v(xdut.xl.xcore.v1)={vdd-0.8}
 * G1 at 20 mA: about 1 V below VDD.

@@ -12,7 +12,7 @@ step: Suivo LDO, load step 0.1 -> 20 -> 0.1 mA from a transistor sink, 1 us edge
 *   g1     V(G1), the main pass gate
 *   i_mp1  drain current of the main pass device MP1, the sum of its ten
 *          instances XMP1_0..XMP1_9, positive
-*   i_mp2  drain current of the auxiliary pass device MP2, positive
+*   i_mp2  the supply current less MP1's: MP2's and the quiescent draw
 * Windows: each edge starts at the last sample where iset is still within
 * 0.1% of the step size of its level before the edge. Alive: the 1 us before
 * the rising edge (19-20 us, with the sink check). For each edge, v_pre =
@@ -58,7 +58,7 @@ XSINK NSK NG bench_sink
 
 .save v(vout) i(vset) i(visnk) v(xdut.xl.g1)
 .save @n.xdut.xl.xbias.xmr.nsg13_hv_nmos[ids]
-.save @n.xdut.xl.xcore.xmp2.nsg13_hv_pmos[ids]
+.save i(vdd)
 .save @n.xdut.xl.xpass.xmp1_0.nsg13_hv_pmos[ids] @n.xdut.xl.xpass.xmp1_1.nsg13_hv_pmos[ids]
 .save @n.xdut.xl.xpass.xmp1_2.nsg13_hv_pmos[ids] @n.xdut.xl.xpass.xmp1_3.nsg13_hv_pmos[ids]
 .save @n.xdut.xl.xpass.xmp1_4.nsg13_hv_pmos[ids] @n.xdut.xl.xpass.xmp1_5.nsg13_hv_pmos[ids]
@@ -86,7 +86,10 @@ let i_mp1 = i_mp1 + @n.xdut.xl.xpass.xmp1_6.nsg13_hv_pmos[ids]
 let i_mp1 = i_mp1 + @n.xdut.xl.xpass.xmp1_7.nsg13_hv_pmos[ids]
 let i_mp1 = i_mp1 + @n.xdut.xl.xpass.xmp1_8.nsg13_hv_pmos[ids]
 let i_mp1 = i_mp1 + @n.xdut.xl.xpass.xmp1_9.nsg13_hv_pmos[ids]
-let i_mp2 = @n.xdut.xl.xcore.xmp2.nsg13_hv_pmos[ids]
+* MP2 lies in the drawn core, whose extracted devices carry no names of
+* their own: i_mp2 is the supply's current less MP1's, which is MP2's plus
+* the other cells' quiescent draw (about 50 uA, under 3% of MP2's peak).
+let i_mp2 = -i(vdd) - i_mp1
 wrdata step.dat vout iset isink iref g1 i_mp1 i_mp2
 .endc
 

@@ -74,7 +74,7 @@ XMLE  RLE  BGOOD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * downwards: a 2:1 copy of a two-unit tail rang through the regulator for
 * the whole brown-out, and this one dips once (1.07 V at ss_cold, 1.2 V of
 * supply) before VOUT settles. A half copy held VREFF only down to 0.36 V
-* at ss_cold and let a brown-out to 1.1 V wind the loop up (docs/failures.md).
+* at ss_cold and let a brown-out to 1.1 V wind the loop up (doc/failures.md).
 XMCT  CS   VBP  VDD VDD sg13_hv_pmos w=2u l=2u ng=1
 XMCA  YA   VFB  CS  CS  sg13_hv_pmos w=16u l=1u ng=2
 XMCB  Y    VLIM CS  CS  sg13_hv_pmos w=16u l=1u ng=2
@@ -98,6 +98,7 @@ XMGD  Z    Z    VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMGK  P    Z    VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMEP  P    P    VDD VDD sg13_hv_pmos w=2u l=2u ng=1
 XMEQ  CE   P    VDD VDD sg13_hv_pmos w=8u l=2u ng=4
+XMET  CE   VBP  VDD VDD sg13_hv_pmos w=0.4u l=20u ng=1 ; trickle, about 20 nA: keeps the pair's nodes biased in regulation
 * Error comparator, built as the dropout clamp's (VREFF against VFB): only
 * the excess of the VFB side is copied onto VREFF, so VREFF is pulled down
 * to a few tens of mV above VFB and stays there, with G1 at VSS and the

@@ -2,10 +2,10 @@
 
 Reads the records that `signoff sim signoff/ldo.toml BENCH --corner tt` leaves
 under build/signoff/ldo.sim.BENCH/spec/BENCH/ (make plots runs those benches
-first) and writes small PNGs to docs/img/. Each plot's title names the bench
-and says schematic. Generated files: docs/img/*.png, by this script.
+first) and writes small PNGs to doc/img/. Each plot's title names the bench
+and says schematic. Generated files: doc/img/*.png, by this script.
 
-    python3 docs/plots.py
+    python3 doc/plots.py
 """
 
 from __future__ import annotations
