@@ -151,8 +151,8 @@ in signoff/pending.
     (M22), so VBN no longer carries them.
 21. **Bias reference stayed off** (step bench, ss_cold, VBN at 1.3-1.4 V,
     iref 0 for 30 us) once VBN lost the sinks' gate capacitance: the start-up
-    had relied on it. Fix: 0.3 pF of cmim on VBN (XCVBN), which gives the
-    first cut's start-up times.
+    had relied on it. First fix: 0.3 pF of cmim on VBN (XCVBN) in ldo_ea,
+    a fix at the wrong depth, since replaced (item 26).
 22. **Overshoot 137/133 mV at ss_cold/ss_hot** with the input pair at
     96u x 1u (108/103 mV at 48u x 0.5u): more gate on VFB and the tail.
     The pair stays at 64u x 0.75u. A top mirror of 96u/8u (M19 288u/8u)
@@ -184,3 +184,65 @@ that lift.
 25. **TV1.d at the three capacitor top-plate leads.** TopMetal1 enclosed
     TopVia1 by 0.39 um (rule 0.42 um). Fix: the lead reaches 0.49 um past
     the via.
+
+## Bias start-up, brown-out and enable, second round
+
+26. **The start-up sense read VBN's voltage, not the reference's current.**
+    XMSD sensed VBN, which tracks iref only while the cascode above it
+    conducts; with VBNC still low, VBN floated up, XMSD looked on, and the
+    injection stopped at zero current (item 21). Fix: XMSD sits under a
+    cascode on VBNC (XMSC), so the sense reads zero until the cascodes
+    conduct, and XCVBN is gone. The bias_start bench now loads VBP, VBNC,
+    ENH and BGOOD with the gate area that they drive in the regulator.
+    `signoff sim signoff/ldo.toml bias_start` (schematic): iref 0.93, 0.67,
+    1.03 and 1.34 uA at tt, ss_cold, ss_hot and ff_hot; the step bench at
+    ss_cold without XCVBN started and gave 176.7 mV of undershoot.
+27. **Brown-out under 20 mA wound up to 1.322 V** (brownout bench, tt,
+    schematic). Under load the output fell below 0.9 VDD, where the dropout
+    clamp never acts, and the loop drove G1 to VSS. Fix: a saturation clamp
+    in ldo_ss. G1 below 0.1 VDD (in regulation G1 stays above 0.44 V) turns
+    on a comparator that pulls VREFF down to VFB. Peak at 20 mA 1.2003 V at
+    tt and 1.2000 V at ss_cold (same bench).
+28. **A loop gain whose phase rose by 360 deg below 0.1 Hz** (loop bench,
+    ss_cold, 10 and 20 mA, with the clamp of item 27): pm_deg printed 438
+    deg, and the row took it as met. The clamp's error pair idled at about
+    1e-13 A (its tail is the G1 detector's leakage), and its nodes put a
+    slow pole pair into the plant. Removing either half of the clamp
+    cleared it. Fix: a trickle of about 20 nA into the pair's tail (XMET),
+    which keeps its nodes biased. Same run after the fix: 75.9 and 80.7 deg
+    (extracted core).
+29. **BGOOD held high through a short EN-low glitch** (bias_start bench
+    with a 0.3 us EN-low pulse). Without a reset, BGOOD fell 762 ns after
+    ENH at tt. A 0.5u discharge switch on the delay capacitor (XMBE) still
+    left 1521 ns at ss_hot, where ENH only dips for about 10 ns and the
+    reference stops anyway. Fix: XMBE 4u/0.45u, which gives 31-69 ns over
+    the corners (row bgood_lag, at most 100 ns).
+
+## Zero-load step (ldo_core, ldo_ea)
+
+30. **A load step from and to exactly 0 A misses the step rows.** step0
+    bench (0 -> 20 -> 0 mA, the step bench's sink and 1 us edges), on the
+    schematic before the core was drawn: undershoot 249.4 mV at ss_cold and
+    174.3 mV at tt, settling 2.81 us at ss_cold and 2.19 us at tt. At 0 A
+    MP2 carries only the divider's current, so MP1 turns on late while MP2
+    sits at its ceiling; on the falling edge MP2 is cut off and only the
+    divider discharges 100 pF. Attempts, each a design run of the step0 and
+    step benches at ss_cold on a scratch copy:
+    - The adaptive tail XM9B doubled to 4u: undershoot 455 and 342 mV. The
+      larger tail starved the fold (its sinks carry 15 uA) during the step.
+    - XM9B halved to 1u: undershoot 161 and 117 mV, but the rising edge's
+      ringing (the hand-over from MP2 to MP1) overshot by 256 and 204 mV.
+    - Cc 2.5 pF: undershoot 281 and 199 mV, and the Cc loop's margin at
+      0 A fell to 47.3 deg. Cc 3.5 pF: 225 and 160 mV with an overshoot of
+      97 and 132 mV and 50.7 deg, but the loop bench's operating point
+      failed at 20 mA.
+    - A pull-down on VOUT that conducts only while MP2 is cut off (a copy
+      of M20's current against half a VBP unit, driving a 4u/1u NMOS on
+      VOUT): step0's settling at ss_cold fell from 2.81 to 1.45 us, but the
+      device switched on and off against Cc's path, and the undershoot was
+      unchanged.
+    None was kept. On the extracted core the step0 bench gave 211.0 mV and
+    2.63 us at ss_cold (`signoff sim signoff/ldo.toml step0 --corner
+    ss_cold`); the rows undershoot_0a and settling_0a stay open in
+    signoff/pending. The class-AB boost of the plan's finding F5 (a G1
+    pull-down driven by VOUT's slope) is the next candidate.
