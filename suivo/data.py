@@ -86,11 +86,17 @@ def read_table(path: str | Path) -> Table:
     return Table(path, names, np.array(rows, dtype=float))
 
 
-def read_sweep(path: str | Path, scale: str, min_points: int = 2) -> Table:
+STOP_TOL = 1e-6   # relative: how far a record's last point may lie from the deck's stop
+
+
+def read_sweep(path: str | Path, scale: str, min_points: int = 2, stop: float | None = None) -> Table:
     """Read a tran or ac table whose first column is ``scale``.
 
     The scale must rise strictly and, for ``frequency``, be positive (the
-    measurements interpolate in log frequency).
+    measurements interpolate in log frequency). With ``stop`` (the deck's
+    tran stop time or ac stop frequency) the record must end there, to
+    STOP_TOL: ngspice writes what it has of a run that it gave up, and a
+    record cut short must not pass for a whole one.
     """
     table = read_table(path)
     if table.names[0] != scale:
@@ -103,6 +109,10 @@ def read_sweep(path: str | Path, scale: str, min_points: int = 2) -> Table:
         raise DataError(f"{table.path.name}: {scale} does not rise after point {i + 1} ({x[i]:g}, {x[i + 1]:g})")
     if scale == "frequency" and x[0] <= 0:
         raise DataError(f"{table.path.name}: frequency starts at {x[0]:g}, must be positive")
+    if stop is not None and not abs(x[-1] - stop) <= STOP_TOL * abs(stop):
+        unit, factor = ("us", 1e6) if scale == "time" else ("Hz", 1.0)
+        raise DataError(f"{table.path.name}: record ends at {x[-1] * factor:.6g} {unit}, "
+                        f"the deck stops at {stop * factor:.6g} {unit}")
     return table
 
 

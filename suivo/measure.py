@@ -13,8 +13,12 @@ import numpy as np
 
 VOUT_NOM = 1.2        # V, the regulated output
 VOUT_TOL = 0.03       # alive: mean VOUT within 3% of VOUT_NOM
+VOUT_WIDE = 0.10      # alive where a row judges that VOUT itself
 IREF_MIN = 0.5e-6     # A, alive: bias reference branch at least this
 SINK_TOL = 0.02       # alive: sink current within 2% of its setting
+SINK_OFF = 10e-6      # A, alive: a sink set to 0 A carries less than this
+SET_TOL = 0.005       # programmed sink current within 0.5% of the row's load
+SET_FLOOR = 1e-9      # A, what a load of exactly 0 A may read
 EDGE_TOL = 1e-3       # an edge starts where iset leaves 0.1% of the step size
 MIN_WINDOW_POINTS = 2  # samples that a window must hold
 
@@ -54,17 +58,23 @@ def window_mean(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
 
 
 def alive_faults(vout: float | None = None, iref: float | None = None,
-                 isink: float | None = None, iset: float | None = None) -> list[str]:
+                 isink: float | None = None, iset: float | None = None,
+                 vout_tol: float = VOUT_TOL) -> list[str]:
     """Why the regulator is not alive, from mean values over its reference window.
 
-    Alive means: vout within VOUT_TOL of VOUT_NOM (1.164..1.236 V), iref at
-    least IREF_MIN, and, where the bench has a sink (isink given) programmed
-    above zero (iset > 0), |isink - iset| <= SINK_TOL * iset. Each check
+    Alive means: vout within vout_tol of VOUT_NOM (VOUT_TOL: 1.164..1.236 V),
+    iref at least IREF_MIN, and, where the bench has a sink (isink given),
+    |isink - iset| <= SINK_TOL * iset for iset > 0, or |isink| <= SINK_OFF
+    for iset = 0 (the sink is off; its leakage is let through). Each check
     applies where its values are given. Returns [] when alive.
+
+    Where a row judges the same VOUT to 3% (main.vout_v, dc.vout_err_pct),
+    the post passes vout_tol=VOUT_WIDE (1.08..1.32 V), so that a VOUT 3-10%
+    off is printed for the row to fail; 0 V and any supply voltage stay out.
     """
     faults = []
     if vout is not None:
-        lo, hi = VOUT_NOM * (1 - VOUT_TOL), VOUT_NOM * (1 + VOUT_TOL)
+        lo, hi = VOUT_NOM * (1 - vout_tol), VOUT_NOM * (1 + vout_tol)
         if not lo <= vout <= hi:
             faults.append(f"vout {vout:.4f} V outside {lo:.3f}..{hi:.3f} V")
     if iref is not None and not iref >= IREF_MIN:
@@ -73,7 +83,19 @@ def alive_faults(vout: float | None = None, iref: float | None = None,
         if not abs(isink - iset) <= SINK_TOL * iset:
             faults.append(f"sink {isink * 1e3:.5g} mA off its setting {iset * 1e3:.5g} mA by more than "
                           f"{SINK_TOL * 100:g}%")
+    if isink is not None and iset == 0 and not abs(isink) <= SINK_OFF:
+        faults.append(f"sink {isink * 1e6:.4g} uA with its setting at 0 A, not off "
+                      f"(at most {SINK_OFF * 1e6:g} uA)")
     return faults
+
+
+def load_faults(iset: float, load: float) -> list[str]:
+    """Why the programmed sink current iset is not the row's load: [] if
+    |iset - load| <= SET_TOL * load + SET_FLOOR (so a load of 0 A means
+    exactly 0 A, to SET_FLOOR)."""
+    if abs(iset - load) <= SET_TOL * abs(load) + SET_FLOOR:
+        return []
+    return [f"iset {iset * 1e3:.5g} mA, the row's load is {load * 1e3:.5g} mA"]
 
 
 # Edges, excursions and settling

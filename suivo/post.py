@@ -6,25 +6,32 @@ with neither the command fails). It reads the tables that the deck wrote there
 and prints each figure on stdout as a line ``name = number``.
 
 It prints all figures or none. A missing or garbled file, a missing column, a
-figure that the data cannot decide, or a regulator that is not alive in its
-reference window (review finding F7) prints nothing on stdout, one line on
-stderr, and exits 1. Usage errors exit 2. Lines on stderr never take the
-``name = number`` form, so that no diagnostic is read as a figure.
+record that does not end at its deck's stop (TSTOP, FSTOP), a load that is not
+the row's, a figure that the data cannot decide, or a regulator that is not
+alive in a window that it measures (review findings F7, L6) prints nothing on
+stdout, one line on stderr, and exits 1. Usage errors exit 2. Lines on stderr
+never take the ``name = number`` form, so that no diagnostic is read as a
+figure.
 
-Alive: mean VOUT within 3% of 1.2 V, mean iref >= 0.5 uA and, where the
-bench has a sink programmed above 0, mean isink within 2% of mean iset, all
-over the bench's reference window (suivo.measure.alive_faults).
+Alive: mean VOUT within 3% of 1.2 V (10% where a row judges that VOUT
+itself, in main and dc), mean iref >= 0.5 uA and, where the bench has a sink,
+mean isink within 2% of the row's load, or under 10 uA where that load is
+0 A, all over the window (suivo.measure.alive_faults). Load: the mean
+programmed current iset within 0.5% of the row's load, or exactly 0 A
+(suivo.measure.load_faults).
 
 Benches, files and figures (times in seconds in the files):
 
-main        main.dat: time vout iref isink iset. Window (alive and figure):
-            last 2 us. vout_v: mean vout there.
+main        main.dat: time vout iref isink iset. Window (load, alive and
+            figure): last 2 us, at 10 mA. vout_v: mean vout there.
 dc          dc.dat: time vout isink iset iref g1. iset holds 0, ramps, holds.
-            Alive: the 2 us before the ramp starts (no sink check); the sink
-            check on the last 2 us. Over [ramp start, end]: vout_err_pct,
+            Load: iset exactly 0 A and the sink off over the 2 us before
+            iset last leaves 0 A. Alive: the 2 us before the ramp's edge
+            (where iset leaves 0.1% of its top), and the last 2 us, at
+            20 mA. Over [ramp edge, end]: vout_err_pct,
             max |vout - 1.2| / 1.2 * 100; g1_min_v, min g1.
             load_reg_mv_per_ma: |vout(start window) - vout(end window)| in mV
-            over mean iset in the end window in mA.
+            over mean iset in the end window in mA, a magnitude.
 loop        loop.dat: frequency t1_re t1_im t2_re t2_im (two loop gains);
             loop_op.dat: vout iref isink iset i_mp2 (isink needed if iset > 0).
             Alive: at the op point. pm1_deg, pm2_deg: least phase margin over
@@ -33,30 +40,35 @@ loop        loop.dat: frequency t1_re t1_im t2_re t2_im (two loop gains);
             -180 deg crossings (omitted with a note on stderr when there is
             none); i_mp2_ua.
 step, step0 step.dat: time vout iset isink iref i_mp1 i_mp2. Edges from iset
-            (suivo.measure.step_edges). Alive: the 1 us before the rising edge.
+            (suivo.measure.step_edges). Load and alive: the 1 us before the
+            rising edge and the last 1 us of the record at the low level
+            (0.1 mA for step, exactly 0 A with the sink off for step0),
+            and the last 1 us before the falling edge at 20 mA.
             undershoot_mv, overshoot_mv: worst over both edges, against the
             mean of the 1 us before each edge; settle_us twice (rising edge,
             then falling), +-12 mV around the mean of the last 1 us of each
             edge's segment; t_dz_ns: rising edge start to i_mp1 > 1 mA;
             i_mp2_peak_ma: max i_mp2 from the rising edge on.
 psrr        psrr.dat: frequency vout_re vout_im vdd_re vdd_im g1_re g1_im;
-            psrr_op.dat: vout iref isink iset. Alive: at the op point.
-            psrr_10k_db, psrr_1m_db: -20 log10 |vout/vdd| at 10 kHz and 1 MHz;
-            g1_ripple_ratio: |g1/vdd| at 10 kHz.
-startup     startup.dat: time vdd vout iref. Window: last 2 us. settle_us:
-            last sample outside +-2% of the mean there, from the ramp start
-            (the last sample with vdd <= 0 before it rises); vout_peak_v: max
-            vout over the record.
-enable      enable_0ma.dat, enable_20ma.dat (+ isink iset), enable_toggle.dat:
-            time vout iref. Alive: last 2 us of each. vout_peak_v: max vout.
-brownout    brownout_0ma.dat, brownout_20ma.dat (+ isink iset): time vout iref
-            vdd. Alive: last 2 us of each. vout_peak_v: max vout over both;
-            peak_0ma_v, peak_20ma_v: each file's.
+            psrr_op.dat: vout iref isink iset. Load and alive: at the op
+            point, 20 mA. psrr_10k_db, psrr_1m_db: -20 log10 |vout/vdd| at
+            10 kHz and 1 MHz; g1_ripple_ratio: |g1/vdd| at 10 kHz.
+startup     startup.dat: time vdd vout iref. vdd must start at 0 V. Window:
+            last 2 us. settle_us: last sample outside +-2% of the mean
+            there, from the ramp start (the last sample with vdd <= 0 before
+            it rises); vout_peak_v: max vout over the record.
+enable      enable_0ma.dat, enable_20ma.dat (+ isink iset, 20 mA),
+            enable_toggle.dat: time vout iref. Alive: last 2 us of each.
+            vout_peak_v: max vout.
+brownout    brownout_0ma.dat, brownout_20ma.dat (+ isink iset, 20 mA): time
+            vout iref vdd. Alive: last 2 us of each. vout_peak_v: max vout
+            over both; peak_0ma_v, peak_20ma_v: each file's.
 iq          iq.dat: time idd vout iref. Window (alive and figure): last
-            5 us. iq_ua: mean idd.
-bias_start  bias_start.dat: time en iref (bias alone: no vout check). iref_ua
-            twice: mean iref over the 2 us before EN first falls through half
-            its high level, then over the last 2 us (EN high again).
+            5 us. iq_ua: mean idd, which must be above 0.
+bias_start  bias_start.dat: time vdd en iref (bias alone: no vout check).
+            vdd must start at 0 V. iref_ua twice: mean iref over the 2 us
+            before EN first falls through half its high level, then over the
+            last 2 us (EN high again).
 """
 
 from __future__ import annotations
@@ -65,6 +77,7 @@ import argparse
 import math
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -74,9 +87,38 @@ from suivo.data import DataError, read_point, read_sweep
 
 US = 1e-6
 
+# Each deck's tran stop time and ac stop frequency; tests/test_decks.py reads
+# them back from the decks.
+TSTOP = {
+    "main": 30e-6,
+    "dc": 140e-6,
+    "step": 40e-6,
+    "step0": 40e-6,
+    "startup": 40e-6,
+    "enable": 45e-6,
+    "brownout": 45e-6,
+    "iq": 30e-6,
+    "bias_start": 80e-6,
+}
+FSTOP = {
+    "loop": 1e9,
+    "psrr": 1e8,
+}
+
+# Loads the rows name
+MAIN_LOAD = 10e-3
+FULL_LOAD = 20e-3
+STEP_LOW = {"step": 0.1e-3, "step0": 0.0}
+
+SUPPLY_ZERO = 1e-3   # V, a supply ramp starts below this
+
 
 class Dead(ValueError):
     """The regulator is not alive in the bench's reference window."""
+
+
+class WrongLoad(ValueError):
+    """The bench's load is not the one its row names."""
 
 
 def check_alive(where: str, **means: float | None) -> None:
@@ -85,10 +127,23 @@ def check_alive(where: str, **means: float | None) -> None:
         raise Dead(f"dead regulator ({where}): " + "; ".join(faults))
 
 
-def tran(path: Path, *names: str) -> list[np.ndarray]:
-    """The time column and the named columns of a transient table."""
-    table = read_sweep(path, "time")
+def check_load(where: str, iset: float, load: float) -> None:
+    faults = m.load_faults(iset, load)
+    if faults:
+        raise WrongLoad(f"wrong load ({where}): " + "; ".join(faults))
+
+
+def tran(path: Path, stop: float, *names: str) -> list[np.ndarray]:
+    """The time column and the named columns of a transient table that ends at stop."""
+    table = read_sweep(path, "time", stop=stop)
     return [table.col("time")] + [table.col(n) for n in names]
+
+
+def ramp_from_zero(t: np.ndarray, vdd: np.ndarray) -> float:
+    """Start of a supply ramp, which must start at 0 V."""
+    if not abs(vdd[0]) <= SUPPLY_ZERO:
+        raise m.Undecidable(f"the supply starts at {vdd[0]:.4g} V, not 0 V")
+    return m.rise_start(t, vdd)
 
 
 def means(t: np.ndarray, t0: float, t1: float, **cols: np.ndarray) -> dict[str, float]:
@@ -96,30 +151,46 @@ def means(t: np.ndarray, t0: float, t1: float, **cols: np.ndarray) -> dict[str, 
 
 
 def bench_main(d: Path) -> list[tuple[str, float]]:
-    t, vout, iref, isink, iset = tran(d / "main.dat", "vout", "iref", "isink", "iset")
+    t, vout, iref, isink, iset = tran(d / "main.dat", TSTOP["main"], "vout", "iref", "isink", "iset")
     t0, t1 = m.last_window(t, 2 * US)
     w = means(t, t0, t1, vout=vout, iref=iref, isink=isink, iset=iset)
-    check_alive("last 2 us of main.dat", **w)
+    check_load("last 2 us of main.dat", w["iset"], MAIN_LOAD)
+    check_alive("last 2 us of main.dat", vout=w["vout"], iref=w["iref"], isink=w["isink"], iset=MAIN_LOAD,
+                vout_tol=m.VOUT_WIDE)
     return [("vout_v", w["vout"])]
 
 
 def bench_dc(d: Path) -> list[tuple[str, float]]:
-    t, vout, isink, iset, iref, g1 = tran(d / "dc.dat", "vout", "isink", "iset", "iref", "g1")
+    t, vout, isink, iset, iref, g1 = tran(d / "dc.dat", TSTOP["dc"], "vout", "isink", "iset", "iref", "g1")
     top = float(np.max(iset))
     if not top > 0:
         raise m.Undecidable("iset never rises above 0")
     if abs(iset[0]) > m.EDGE_TOL * top:
         raise m.Undecidable(f"iset starts at {iset[0] * 1e3:.4g} mA, not 0")
-    t_rs = float(t[m.edge_start(iset, float(iset[0]), top)])
+    r = m.edge_start(iset, float(iset[0]), top)
+    t_rs = float(t[r])
+
+    # 0 A before the ramp
+    # The edge above lies up to 20 uA into the ramp, so the load is checked
+    # over the 2 us before iset last leaves 0 A instead.
+    zero = np.nonzero(np.abs(iset[:r + 1]) <= m.SET_FLOOR)[0]
+    if zero.size == 0:
+        raise WrongLoad(f"wrong load (before the ramp): iset {iset[0] * 1e3:.5g} mA, the row's load is 0 mA")
+    t_zero = float(t[zero[-1]])
+    where = f"the 2 us before the ramp at {t_zero / US:.4g} us"
+    held = means(t, t_zero - 2 * US, t_zero, isink=isink, iset=iset)
+    check_load(where, held["iset"], 0.0)
+    check_alive(where, isink=held["isink"], iset=0.0)
+
     start = means(t, t_rs - 2 * US, t_rs, vout=vout, iref=iref)
-    check_alive(f"the 2 us before the ramp at {t_rs / US:.4g} us", **start)
+    check_alive(f"the 2 us before the ramp's edge at {t_rs / US:.4g} us", **start, vout_tol=m.VOUT_WIDE)
     t0, t1 = m.last_window(t, 2 * US)
     if t0 < t_rs:
         raise m.Undecidable("the end window starts before the ramp")
-    end = means(t, t0, t1, vout=vout, isink=isink, iset=iset)
-    if not end["iset"] > 0:
-        raise m.Undecidable("iset is 0 at the end of the record")
-    check_alive("last 2 us of dc.dat", isink=end["isink"], iset=end["iset"])
+    end = means(t, t0, t1, vout=vout, iref=iref, isink=isink, iset=iset)
+    check_load("last 2 us of dc.dat", end["iset"], FULL_LOAD)
+    check_alive("last 2 us of dc.dat", vout=end["vout"], iref=end["iref"], isink=end["isink"], iset=FULL_LOAD,
+                vout_tol=m.VOUT_WIDE)
     ramp = t >= t_rs
     return [
         ("vout_err_pct", float(np.max(np.abs(vout[ramp] - m.VOUT_NOM))) / m.VOUT_NOM * 100),
@@ -132,7 +203,7 @@ def bench_loop(d: Path) -> list[tuple[str, float]]:
     op = read_point(d / "loop_op.dat")
     vout, iref, iset, i_mp2 = (op.value(n) for n in ("vout", "iref", "iset", "i_mp2"))
     isink = op.value("isink") if iset > 0 else None
-    ac = read_sweep(d / "loop.dat", "frequency")
+    ac = read_sweep(d / "loop.dat", "frequency", stop=FSTOP["loop"])
     f = ac.col("frequency")
     loops = [ac.col(f"t{k}_re") + 1j * ac.col(f"t{k}_im") for k in (1, 2)]
     check_alive("loop_op.dat", vout=vout, iref=iref, isink=isink, iset=iset)
@@ -156,18 +227,31 @@ def bench_loop(d: Path) -> list[tuple[str, float]]:
     return figures
 
 
-def bench_step(d: Path) -> list[tuple[str, float]]:
+def bench_step(d: Path, bench: str = "step") -> list[tuple[str, float]]:
     t, vout, iset, isink, iref, i_mp1, i_mp2 = tran(
-        d / "step.dat", "vout", "iset", "isink", "iref", "i_mp1", "i_mp2")
+        d / "step.dat", TSTOP[bench], "vout", "iset", "isink", "iref", "i_mp1", "i_mp2")
     r, f = m.step_edges(iset)
     t_r, t_f = float(t[r]), float(t[f])
-    pre = means(t, t_r - US, t_r, vout=vout, iref=iref, isink=isink, iset=iset)
-    if not iset[0] > 0:
-        # a step from 0 A: no sink setting to hold before the edge
-        pre.pop("isink"), pre.pop("iset")
-    check_alive(f"the 1 us before the rising edge at {t_r / US:.4g} us", **pre)
+    low = STEP_LOW[bench]
+
+    # load and alive at both levels
+    if t_f - US < t_r:
+        raise m.Undecidable(f"the 20 mA segment is shorter than 1 us ({(t_f - t_r) / US:.4g} us)")
+    t_end = float(t[-1])
+    if t_end - US < t_f:
+        raise m.Undecidable("the record ends less than 1 us after the falling edge")
+    windows = (
+        (f"the 1 us before the rising edge at {t_r / US:.4g} us", t_r - US, t_r, low),
+        (f"the 1 us before the falling edge at {t_f / US:.4g} us", t_f - US, t_f, FULL_LOAD),
+        ("the last 1 us of step.dat", t_end - US, t_end, low),
+    )
+    for where, t0, t1, load in windows:
+        w = means(t, t0, t1, vout=vout, iref=iref, isink=isink, iset=iset)
+        check_load(where, w["iset"], load)
+        check_alive(where, vout=w["vout"], iref=w["iref"], isink=w["isink"], iset=load)
+
     drops, rises, settles = [], [], []
-    for name, t0, t1 in (("rising", t_r, t_f), ("falling", t_f, float(t[-1]))):
+    for name, t0, t1 in (("rising", t_r, t_f), ("falling", t_f, t_end)):
         try:
             v_pre = m.window_mean(t, vout, t0 - US, t0)
             drop, rise = m.excursions(t, vout, t0, t1, v_pre)
@@ -194,10 +278,11 @@ def bench_step(d: Path) -> list[tuple[str, float]]:
 def bench_psrr(d: Path) -> list[tuple[str, float]]:
     op = read_point(d / "psrr_op.dat")
     w = {n: op.value(n) for n in ("vout", "iref", "isink", "iset")}
-    ac = read_sweep(d / "psrr.dat", "frequency")
+    ac = read_sweep(d / "psrr.dat", "frequency", stop=FSTOP["psrr"])
     f = ac.col("frequency")
     vout, vdd, g1 = (ac.col(f"{n}_re") + 1j * ac.col(f"{n}_im") for n in ("vout", "vdd", "g1"))
-    check_alive("psrr_op.dat", **w)
+    check_load("psrr_op.dat", w["iset"], FULL_LOAD)
+    check_alive("psrr_op.dat", vout=w["vout"], iref=w["iref"], isink=w["isink"], iset=FULL_LOAD)
     if np.any(vdd == 0):
         raise m.Undecidable("the supply's AC value is 0 at some frequency")
     return [
@@ -208,34 +293,39 @@ def bench_psrr(d: Path) -> list[tuple[str, float]]:
 
 
 def bench_startup(d: Path) -> list[tuple[str, float]]:
-    t, vdd, vout, iref = tran(d / "startup.dat", "vdd", "vout", "iref")
+    t, vdd, vout, iref = tran(d / "startup.dat", TSTOP["startup"], "vdd", "vout", "iref")
     t0, t1 = m.last_window(t, 2 * US)
     check_alive("last 2 us of startup.dat", **means(t, t0, t1, vout=vout, iref=iref))
-    t_ramp = m.rise_start(t, vdd)
+    t_ramp = ramp_from_zero(t, vdd)
     settle, _ = m.settle_time(t, vout, t_ramp, t1, 2 * US, 0.02, relative=True)
     return [("settle_us", settle / US), ("vout_peak_v", float(np.max(vout)))]
 
 
-def peaks_alive(d: Path, names: tuple[str, ...], loaded: tuple[str, ...]) -> dict[str, float]:
-    """Highest VOUT of each named record, each alive over its last 2 us."""
+def peaks_alive(d: Path, bench: str, names: tuple[str, ...], loaded: tuple[str, ...]) -> dict[str, float]:
+    """Highest VOUT of each named record, each alive over its last 2 us; the
+    loaded ones at 20 mA there."""
     peaks = {}
     for name in names:
         sink = ("isink", "iset") if name in loaded else ()
-        t, vout, iref, *rest = tran(d / f"{name}.dat", "vout", "iref", *sink)
+        t, vout, iref, *rest = tran(d / f"{name}.dat", TSTOP[bench], "vout", "iref", *sink)
         t0, t1 = m.last_window(t, 2 * US)
+        where = f"last 2 us of {name}.dat"
         w = means(t, t0, t1, vout=vout, iref=iref, **dict(zip(sink, rest)))
-        check_alive(f"last 2 us of {name}.dat", **w)
+        if sink:
+            check_load(where, w.pop("iset"), FULL_LOAD)
+            w["iset"] = FULL_LOAD
+        check_alive(where, **w)
         peaks[name] = float(np.max(vout))
     return peaks
 
 
 def bench_enable(d: Path) -> list[tuple[str, float]]:
-    peaks = peaks_alive(d, ("enable_0ma", "enable_20ma", "enable_toggle"), ("enable_20ma",))
+    peaks = peaks_alive(d, "enable", ("enable_0ma", "enable_20ma", "enable_toggle"), ("enable_20ma",))
     return [("vout_peak_v", max(peaks.values()))]
 
 
 def bench_brownout(d: Path) -> list[tuple[str, float]]:
-    peaks = peaks_alive(d, ("brownout_0ma", "brownout_20ma"), ("brownout_20ma",))
+    peaks = peaks_alive(d, "brownout", ("brownout_0ma", "brownout_20ma"), ("brownout_20ma",))
     return [
         ("vout_peak_v", max(peaks.values())),
         ("peak_0ma_v", peaks["brownout_0ma"]),
@@ -244,15 +334,21 @@ def bench_brownout(d: Path) -> list[tuple[str, float]]:
 
 
 def bench_iq(d: Path) -> list[tuple[str, float]]:
-    t, idd, vout, iref = tran(d / "iq.dat", "idd", "vout", "iref")
+    t, idd, vout, iref = tran(d / "iq.dat", TSTOP["iq"], "idd", "vout", "iref")
     t0, t1 = m.last_window(t, 5 * US)
     w = means(t, t0, t1, idd=idd, vout=vout, iref=iref)
     check_alive("last 5 us of iq.dat", vout=w["vout"], iref=w["iref"])
+
+    # a sign slip in the deck would pass any max row
+    if not w["idd"] > 0:
+        raise m.Undecidable(f"supply current {w['idd'] * 1e6:.4g} uA over the last 5 us: "
+                            "not drawn from the supply")
     return [("iq_ua", w["idd"] * 1e6)]
 
 
 def bench_bias_start(d: Path) -> list[tuple[str, float]]:
-    t, en, iref = tran(d / "bias_start.dat", "en", "iref")
+    t, vdd, en, iref = tran(d / "bias_start.dat", TSTOP["bias_start"], "vdd", "en", "iref")
+    ramp_from_zero(t, vdd)
     high = float(np.max(en))
     if not high > 0:
         raise m.Undecidable("EN is never high")
@@ -274,7 +370,7 @@ BENCHES = {
     "dc": bench_dc,
     "loop": bench_loop,
     "step": bench_step,
-    "step0": bench_step,
+    "step0": partial(bench_step, bench="step0"),
     "psrr": bench_psrr,
     "startup": bench_startup,
     "enable": bench_enable,
@@ -298,7 +394,7 @@ def main(argv: list[str] | None = None) -> int:
         for name, value in figures:
             if not math.isfinite(value):
                 raise m.Undecidable(f"{name} is not finite")
-    except (DataError, m.Undecidable, Dead) as err:
+    except (DataError, m.Undecidable, Dead, WrongLoad) as err:
         print(f"suivo.post {args.bench}: {err}", file=sys.stderr)
         return 1
     sys.stdout.write("".join(f"{name} = {value:.9g}\n" for name, value in figures))

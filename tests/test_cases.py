@@ -37,9 +37,22 @@ def test_psrr_alive():
 @pytest.mark.parametrize("case, reason", [
     ("main_dead", "dead regulator"),
     ("main_garbled", "line 6: 2 fields for 5 columns"),
+    ("main_no_load", "wrong load"),
 ])
 def test_main_refused(case, reason):
     result = run_post("main", case)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert reason in result.stderr
+
+
+@pytest.mark.parametrize("bench, case, reason", [
+    ("psrr", "psrr_light_load", "iset 0.1 mA, the row's load is 20 mA"),
+    ("iq", "iq_cut_short", "record ends at 12 us, the deck stops at 30 us"),
+    ("step", "step_low_plateau", "dead regulator (the 1 us before the falling edge at 30 us): vout 1.0480 V"),
+])
+def test_refused(bench, case, reason):
+    result = run_post(bench, case)
     assert result.returncode != 0
     assert result.stdout == ""
     assert reason in result.stderr

@@ -64,11 +64,34 @@ def test_alive_sink():
     assert "sink" in m.alive_faults(vout=1.2, iref=1e-6, isink=9.79e-3, iset=10e-3)[0]
     # a sink current of the wrong sign is off its setting
     assert m.alive_faults(vout=1.2, iref=1e-6, isink=-10e-3, iset=10e-3)
-    # no sink programmed: no sink check
+    # set to 0 A: the sink must be off, its leakage aside
     assert m.alive_faults(vout=1.2, iref=1e-6, isink=3e-6, iset=0.0) == []
+    assert m.alive_faults(vout=1.2, iref=1e-6, isink=-9.9e-6, iset=0.0) == []
+    assert "not off" in m.alive_faults(vout=1.2, iref=1e-6, isink=10.1e-6, iset=0.0)[0]
+    assert "not off" in m.alive_faults(vout=1.2, iref=1e-6, isink=-0.1e-3, iset=0.0)[0]
     # sink check alone, and the bias alone
     assert m.alive_faults(isink=5e-3, iset=10e-3)
     assert m.alive_faults(iref=1e-6) == []
+
+
+def test_alive_wide_band():
+    assert m.alive_faults(vout=1.15, iref=1e-6, vout_tol=m.VOUT_WIDE) == []
+    assert m.alive_faults(vout=1.31, iref=1e-6, vout_tol=m.VOUT_WIDE) == []
+    assert m.alive_faults(vout=1.07, iref=1e-6, vout_tol=m.VOUT_WIDE)
+    assert m.alive_faults(vout=1.33, iref=1e-6, vout_tol=m.VOUT_WIDE)
+
+
+def test_load():
+    assert m.load_faults(10e-3, 10e-3) == []
+    assert m.load_faults(10.04e-3, 10e-3) == []
+    assert m.load_faults(9.96e-3, 10e-3) == []
+    assert m.load_faults(10.06e-3, 10e-3)
+    assert m.load_faults(-10e-3, 10e-3)
+    assert m.load_faults(0.0, 10e-3)
+    # 0 A means 0 A
+    assert m.load_faults(0.5e-9, 0.0) == []
+    assert m.load_faults(2e-9, 0.0)
+    assert m.load_faults(-2e-9, 0.0)
 
 
 # Edges, excursions and settling

@@ -79,26 +79,27 @@ def pwl(t, *points):
 # Records with known figures
 
 
-def main_records():
-    t = grid(6, 10)
+def main_records(vout_end=1.204):
+    t = grid(30, 10)
     return {"main.dat": {
         "time": t,
         # 1.0 V until just before the last 2 us, then 1.200 -> 1.204 V: mean 1.202 V
-        "vout": pwl(t, (0, 0), (1, 1.0), (3.9, 1.0), (4, 1.2), (6, 1.204)),
+        "vout": pwl(t, (0, 0), (1, 1.0), (27.9, 1.0), (28, vout_end - 0.004), (30, vout_end)),
         "iref": np.full_like(t, 2e-6),
         "isink": np.full_like(t, 10.05e-3),
         "iset": np.full_like(t, 10e-3),
     }}
 
 
-def dc_records():
-    t = grid(130, 20)
+def dc_records(v0=1.201, dip=1.190, v20=1.197, peak=None):
+    t = grid(140, 20)
     iset = pwl(t, (0, 0), (10, 0), (110, 20e-3), (130, 20e-3))
+    # a start-up peak before the ramp (outside every figure); 1.201 V at
+    # 0 mA, a dip to 1.190 V, 1.197 V at 20 mA; a peak at 85 us if given
+    bump = [] if peak is None else [(85, peak)]
     return {"dc.dat": {
         "time": t,
-        # a start-up peak before the ramp (outside every figure); 1.201 V at
-        # 0 mA, a dip to 1.190 V, 1.197 V at 20 mA
-        "vout": pwl(t, (0, 0), (2, 1.5), (5, 1.201), (12, 1.201), (60, 1.190), (110, 1.197), (130, 1.197)),
+        "vout": pwl(t, (0, 0), (2, 1.5), (5, v0), (12, v0), (60, dip), *bump, (110, v20), (130, v20)),
         "isink": iset * 1.005,
         "iset": iset,
         "iref": np.full_like(t, 3e-6),
@@ -158,18 +159,18 @@ def loop_default_figures():
 T_R, T_F = 5.0, 15.0      # us: step edges
 
 
-def step_records(drop_r=0.080, rise_r=0.020, drop_f=0.030, rise_f=0.060, tail=None):
-    """A 0.1 -> 20 -> 0.1 mA step. After each edge the output dips and peaks
-    as given (V, against the mean of the 1 us before the edge), then moves
-    linearly to its final value: 1.198 V after the rising edge, 1.2 V after
-    the falling one."""
-    t = grid(25, 2)
-    iset = pwl(t, (0, 1e-4), (T_R, 1e-4), (T_R + 1, 20e-3), (T_F, 20e-3), (T_F + 1, 1e-4), (25, 1e-4))
+def step_records(drop_r=0.080, rise_r=0.020, drop_f=0.030, rise_f=0.060, tail=None, low=1e-4):
+    """A low -> 20 -> low mA step (low: 0.1 mA for step, 0 A for step0).
+    After each edge the output dips and peaks as given (V, against the mean of
+    the 1 us before the edge), then moves linearly to its final value: 1.198 V
+    after the rising edge, 1.2 V after the falling one."""
+    t = grid(40, 2)
+    iset = pwl(t, (0, low), (T_R, low), (T_R + 1, 20e-3), (T_F, 20e-3), (T_F + 1, low), (40, low))
     vout = pwl(t, (0, 1.2), (T_R, 1.2), (T_R + 0.2, 1.2 - drop_r), (T_R + 0.4, 1.2 + rise_r),
                (T_R + 0.8, 1.198), (T_F, 1.198), (T_F + 0.2, 1.198 + rise_f),
                (T_F + 0.4, 1.198 - drop_f), (T_F + 0.9, 1.2), (25, 1.2))
     if tail is not None:
-        vout = vout + pwl(t, (0, 0), (24, 0), (25, tail))
+        vout = vout + pwl(t, (0, 0), (39, 0), (40, tail))
     return {"step.dat": {
         "time": t,
         "vout": vout,
@@ -183,6 +184,14 @@ def step_records(drop_r=0.080, rise_r=0.020, drop_f=0.030, rise_f=0.060, tail=No
         "i_mp2": pwl(t, (0, 1e-4), (1, 9e-3), (1.2, 1e-4), (T_R, 1e-4), (T_R + 0.3, 5e-3), (T_R + 1, 2e-3),
                      (T_F, 2e-3), (T_F + 1, 1e-4), (25, 1e-4)),
     }}
+
+
+def step0_records(**excursions):
+    # the step from and back to exactly 0 A; the sink carries its leakage only
+    records = step_records(low=0.0, **excursions)
+    cols = records["step.dat"]
+    cols["isink"] = np.where(cols["iset"] > 0, cols["iset"] * 1.01, 3e-12)
+    return records
 
 
 def step_figures(drop_r=0.080, rise_r=0.020, drop_f=0.030, rise_f=0.060):
@@ -240,7 +249,7 @@ BROWNOUT_FILES = ("brownout_0ma.dat", "brownout_20ma.dat")
 
 
 def peak_records(files, peaks):
-    t = grid(20, 10)
+    t = grid(45, 10)
     out = {}
     for name, peak in zip(files, peaks):
         cols = {"time": t, "vout": pwl(t, (0, 0), (2, peak), (4, 1.2), (20, 1.2)),
@@ -263,18 +272,18 @@ def brownout_records(peaks=(1.24, 1.31)):
 
 
 def iq_records():
-    t = grid(20, 10)
+    t = grid(30, 10)
     return {"iq.dat": {
         "time": t,
         # 300 uA at start-up; over the last 5 us: 40 -> 38 uA in 1 us, then 38 uA: mean 38.2 uA
-        "idd": pwl(t, (0, 0), (2, 300e-6), (10, 42e-6), (14, 42e-6), (16, 38e-6), (20, 38e-6)),
-        "vout": pwl(t, (0, 0), (3, 1.2), (20, 1.2)),
+        "idd": pwl(t, (0, 0), (2, 300e-6), (10, 42e-6), (24, 42e-6), (26, 38e-6), (30, 38e-6)),
+        "vout": pwl(t, (0, 0), (3, 1.2), (30, 1.2)),
         "iref": np.full_like(t, 2e-6),
     }}
 
 
 def bias_start_records(before=2e-6, after=3e-6, en_back=True):
-    t = grid(30, 10)
+    t = grid(80, 10)
     high = 1.2 if en_back else 0.0
     return {"bias_start.dat": {
         "time": t,
@@ -290,6 +299,7 @@ BENCHES = {
     "dc": (dc_records, DC_FIGURES),
     "loop": (loop_default, loop_default_figures()),
     "step": (step_records, step_figures()),
+    "step0": (step0_records, step_figures()),
     "psrr": (psrr_records, psrr_figures()),
     "startup": (startup_records, [("settle_us", 10.08 - 2.0, 0.011), ("vout_peak_v", 1.25, 1e-9)]),
     "enable": (enable_records, [("vout_peak_v", 1.28, 1e-9)]),
@@ -355,6 +365,8 @@ def test_garbled_file(tmp_path, bench, name, how):
     ("enable", "enable_toggle.dat", "iref"),
     ("iq", "iq.dat", "idd"),
     ("bias_start", "bias_start.dat", "en"),
+    ("bias_start", "bias_start.dat", "vdd"),
+    ("step0", "step.dat", "isink"),
 ])
 def test_missing_column(tmp_path, bench, name, column):
     records = BENCHES[bench][0]()
@@ -398,6 +410,9 @@ DEAD = [
     ("step", "step.dat", "vout", set_to(0.0)),
     ("step", "step.dat", "iref", set_to(1e-9)),
     ("step", "step.dat", "isink", scaled(0.5)),
+    ("step0", "step.dat", "vout", set_to(0.0)),
+    ("step0", "step.dat", "iref", set_to(1e-9)),
+    ("step0", "step.dat", "isink", scaled(0.5)),     # off only where iset > 0: the 20 mA segment
     ("psrr", "psrr_op.dat", "vout", set_to(0.0)),
     ("psrr", "psrr_op.dat", "iref", set_to(1e-9)),
     ("psrr", "psrr_op.dat", "isink", set_to(0.0)),
@@ -420,8 +435,8 @@ def test_dead_regulator(tmp_path, bench, name, column, change):
     assert_refused(run_post(bench, write_records(tmp_path, records)), "dead regulator")
 
 
-def test_dc_sink_off_before_the_ramp_is_no_fault(tmp_path):
-    # iset is 0 before the ramp: the sink is not checked there
+def test_dc_sink_leakage_before_the_ramp_is_no_fault(tmp_path):
+    # 5 uA with iset at 0 A: under what an off sink may carry
     records = dc_records()
     cols = records["dc.dat"]
     cols["isink"] = cols["isink"] + pwl(cols["time"], (0, 5e-6), (9, 5e-6), (9.5, 0), (130, 0))
@@ -434,6 +449,14 @@ def test_dc_window_before_the_ramp(tmp_path):
     cols = records["dc.dat"]
     cols["vout"] = np.where(cols["time"] < 10.1 * US, 1.0, cols["vout"])
     assert_refused(run_post("dc", write_records(tmp_path, records)), "before the ramp")
+
+
+def test_dc_sink_checked_at_the_end(tmp_path):
+    # the sink falls 3% short over the last 4 us only
+    records = dc_records()
+    cols = records["dc.dat"]
+    cols["isink"] = cols["isink"] * pwl(cols["time"], (0, 1.0), (136, 1.0), (136.01, 0.97), (140, 0.97))
+    assert_refused(run_post("dc", write_records(tmp_path, records)), r"dead regulator \(last 2 us")
 
 
 def test_loop_without_sink(tmp_path):
@@ -492,8 +515,10 @@ def test_loop_worst_of_both_breaks(tmp_path, order):
     ([-10, -160, -120, -60, -100, -170], 40),     # the first is
 ])
 def test_loop_worst_of_several_crossings(tmp_path, deg, pm):
-    f = 10.0 ** np.arange(6)
-    T = 10 ** (np.array([40, 20, -20, 20, -20, -40]) / 20) * np.exp(1j * np.radians(deg))
+    # on to 1 GHz, the deck's stop, falling 20 dB a decade
+    f = 10.0 ** np.arange(10)
+    T = 10 ** (np.array([40, 20, -20, 20, -20, -40, -60, -80, -100, -120]) / 20) \
+        * np.exp(1j * np.radians(deg + [-170] * 4))
     T2, pm2, _ = two_poles(f, 1e4, 1e-1, 1e6)
     records = loop_records(T, T2)
     records["loop.dat"]["frequency"] = f
@@ -528,9 +553,18 @@ def test_psrr_between_sweep_points(tmp_path):
     assert_figures(result, psrr_figures(tol=0.05))
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: a sweep that stops at 100 kHz is refused first as cut "
+                   "short (the deck's sweep ends at 100 MHz), so the band check is not reached; "
+                   "test_psrr_refuses_below_the_band takes the band check")
 def test_psrr_refuses_outside_the_band(tmp_path):
     result = run_post("psrr", write_records(tmp_path, psrr_records(fmax=1e5)))
     assert_refused(result, "outside the band")
+
+
+def test_psrr_refuses_below_the_band(tmp_path):
+    # a sweep from 20 kHz to the deck's 100 MHz: 10 kHz is not in it
+    result = run_post("psrr", write_records(tmp_path, psrr_records(fmin=2e4)))
+    assert_refused(result, "10000 Hz outside the band")
 
 
 def test_startup_refuses_when_not_settled(tmp_path):
@@ -595,3 +629,314 @@ def test_no_run_folder_fails(tmp_path):
 def test_unknown_bench_fails(tmp_path):
     result = run_post("nobench", tmp_path)
     assert result.returncode == 2 and result.stdout == ""
+
+
+# Records that end before or after their deck's stop (review finding L6)
+
+
+TRAN_FILES = [(b, n) for b, n in FILES if b not in ("loop", "psrr")]
+
+
+def cut(cols, keep):
+    return {k: np.asarray(v)[keep] for k, v in cols.items()}
+
+
+@pytest.mark.parametrize("bench, name", TRAN_FILES)
+def test_record_cut_short(tmp_path, bench, name):
+    # 60% of the deck's run: iq cut at 18 of 30 us, for instance
+    records = BENCHES[bench][0]()
+    t = records[name]["time"]
+    records[name] = cut(records[name], t <= 0.6 * t[-1])
+    assert_refused(run_post(bench, write_records(tmp_path, records)), r"record ends at .*, the deck stops at")
+
+
+@pytest.mark.parametrize("bench, name", [("loop", "loop.dat"), ("psrr", "psrr.dat")])
+def test_sweep_cut_short(tmp_path, bench, name):
+    # both sweeps hold 1 MHz and more, so each figure could still be taken
+    records = BENCHES[bench][0]()
+    f = records[name]["frequency"]
+    records[name] = cut(records[name], f <= 1e7 * 1.001)
+    assert_refused(run_post(bench, write_records(tmp_path, records)), "record ends at 1e[+]07 Hz")
+
+
+def test_iq_cut_at_12_us(tmp_path):
+    records = iq_records()
+    records["iq.dat"] = cut(records["iq.dat"], records["iq.dat"]["time"] <= 12 * US)
+    assert_refused(run_post("iq", write_records(tmp_path, records)),
+                   "record ends at 12 us, the deck stops at 30 us")
+
+
+def test_record_past_the_stop(tmp_path):
+    # a deck whose stop moved without the post: 32 us against 30 us
+    t = grid(32, 10)
+    records = {"main.dat": {"time": t, "vout": np.full_like(t, 1.2), "iref": np.full_like(t, 2e-6),
+                            "isink": np.full_like(t, 10e-3), "iset": np.full_like(t, 10e-3)}}
+    assert_refused(run_post("main", write_records(tmp_path, records)), "record ends at 32 us")
+
+
+# The load that the row names (review finding L6)
+
+
+def set_load(value):
+    """iset and isink both at value: a sink that follows a wrong setting."""
+    def change(records, name):
+        for column in ("iset", "isink"):
+            records[name][column] = np.full_like(records[name][column], value)
+    return change
+
+
+def scale_load(factor):
+    def change(records, name):
+        for column in ("iset", "isink"):
+            records[name][column] = records[name][column] * factor
+    return change
+
+
+def op_load(value):
+    def change(records, name):
+        records[name]["iset"] = [value]
+        records[name]["isink"] = [value]
+    return change
+
+
+WRONG_LOAD = [
+    ("main", "main.dat", set_load(0.0)),
+    ("main", "main.dat", set_load(5e-3)),
+    ("main", "main.dat", set_load(20e-3)),
+    ("main", "main.dat", set_load(-10e-3)),
+    ("main", "main.dat", set_load(10.06e-3)),       # 0.6% off
+    ("psrr", "psrr_op.dat", op_load(0.1e-3)),
+    ("psrr", "psrr_op.dat", op_load(10e-3)),
+    ("psrr", "psrr_op.dat", op_load(-20e-3)),
+    ("dc", "dc.dat", scale_load(0.5)),              # the ramp tops at 10 mA
+    ("dc", "dc.dat", scale_load(0.99)),
+    ("step", "step.dat", scale_load(0.5)),          # 0.05 -> 10 -> 0.05 mA
+    ("step0", "step.dat", scale_load(0.5)),         # 0 -> 10 -> 0 mA
+    ("enable", "enable_20ma.dat", set_load(10e-3)),
+    ("brownout", "brownout_20ma.dat", set_load(10e-3)),
+]
+
+
+@pytest.mark.parametrize("bench, name, change", WRONG_LOAD,
+                         ids=[f"{b}-{n}-{i}" for i, (b, n, _) in enumerate(WRONG_LOAD)])
+def test_wrong_load(tmp_path, bench, name, change):
+    records = BENCHES[bench][0]()
+    change(records, name)
+    assert_refused(run_post(bench, write_records(tmp_path, records)), "wrong load")
+
+
+def test_main_refuses_no_load_however_alive(tmp_path):
+    # the review's case: iset = isink = 0, VOUT and the bias fine
+    records = main_records()
+    set_load(0.0)(records, "main.dat")
+    assert_refused(run_post("main", write_records(tmp_path, records)),
+                   r"wrong load \(last 2 us of main.dat\): iset 0 mA, the row's load is 10 mA")
+
+
+@pytest.mark.parametrize("bench, low, match", [
+    ("step", 0.0, "iset 0 mA, the row's load is 0.1 mA"),
+    ("step0", 1e-4, "iset 0.1 mA, the row's load is 0 mA"),
+    ("step0", 1e-6, "iset 0.001 mA, the row's load is 0 mA"),
+])
+def test_step_low_level_is_the_row_s(tmp_path, bench, low, match):
+    records = step_records(low=low)
+    assert_refused(run_post(bench, write_records(tmp_path, records)), "wrong load.*" + match)
+
+
+# The 20 mA segment of the step, and the end of the record (review finding L6)
+
+
+def step_bench_records(bench):
+    return step_records() if bench == "step" else step0_records()
+
+
+@pytest.mark.parametrize("bench", ["step", "step0"])
+def test_step_refuses_vout_low_through_the_high_segment(tmp_path, bench):
+    # the review's case: VOUT 150 mV low from the rising edge to the falling
+    # one, which read as 152 mV under- and overshoot, settled
+    records = step_bench_records(bench)
+    cols = records["step.dat"]
+    t = cols["time"]
+    cols["vout"] = pwl(t, (0, 1.2), (T_R, 1.2), (T_R + 0.5, 1.048), (T_F, 1.048), (T_F + 0.5, 1.2), (40, 1.2))
+    assert_refused(run_post(bench, write_records(tmp_path, records)),
+                   r"dead regulator \(the 1 us before the falling edge at 15 us\): vout 1.0480 V")
+
+
+@pytest.mark.parametrize("bench", ["step", "step0"])
+@pytest.mark.parametrize("factor", [0.97, 1.03, 0.5])
+def test_step_refuses_sink_off_in_the_high_segment(tmp_path, bench, factor):
+    records = step_bench_records(bench)
+    cols = records["step.dat"]
+    cols["isink"] = np.where(cols["iset"] > 10e-3, cols["iset"] * factor, cols["isink"])
+    assert_refused(run_post(bench, write_records(tmp_path, records)),
+                   r"dead regulator \(the 1 us before the falling edge.*sink")
+
+
+def test_step_sink_within_2_percent_of_20_ma(tmp_path):
+    # 19.7 mA and 20.3 mA pass: the check is 2%, not tighter
+    for factor in (0.985, 1.015):
+        records = step_records()
+        cols = records["step.dat"]
+        cols["isink"] = np.where(cols["iset"] > 10e-3, cols["iset"] * factor, cols["isink"])
+        assert_figures(run_post("step", write_records(tmp_path, records)), step_figures())
+
+
+@pytest.mark.parametrize("bench", ["step", "step0"])
+def test_step_refuses_vout_low_at_the_end(tmp_path, bench):
+    # back from 20 mA, VOUT settles 100 mV low
+    records = step_bench_records(bench)
+    cols = records["step.dat"]
+    cols["vout"] = np.where(cols["time"] > T_F * US, cols["vout"] - pwl(cols["time"], (T_F, 0), (T_F + 1, 0.1),
+                                                                        (40, 0.1)), cols["vout"])
+    assert_refused(run_post(bench, write_records(tmp_path, records)), r"dead regulator \(the last 1 us of step.dat")
+
+
+def test_step_refuses_sink_off_at_the_end(tmp_path):
+    records = step_records()
+    cols = records["step.dat"]
+    cols["isink"] = np.where(cols["time"] > (T_F + 2) * US, 0.0, cols["isink"])
+    assert_refused(run_post("step", write_records(tmp_path, records)), r"dead regulator \(the last 1 us.*sink")
+
+
+@pytest.mark.parametrize("t0, t1, where", [
+    (0, T_R, "the 1 us before the rising edge"),
+    (T_F + 2, 40, "the last 1 us of step.dat"),
+])
+def test_step0_refuses_a_sink_on_at_0_a(tmp_path, t0, t1, where):
+    # the sink draws 0.1 mA while its setting is 0 A
+    records = step0_records()
+    cols = records["step.dat"]
+    t = cols["time"]
+    cols["isink"] = np.where((t >= t0 * US) & (t <= t1 * US), 0.1e-3, cols["isink"])
+    assert_refused(run_post("step0", write_records(tmp_path, records)), rf"dead regulator \({where}.*not off")
+
+
+def test_step0_ignores_the_sink_s_leakage_at_0_a(tmp_path):
+    records = step0_records()
+    cols = records["step.dat"]
+    cols["isink"] = np.where(cols["iset"] > 0, cols["isink"], 2e-9)
+    assert_figures(run_post("step0", write_records(tmp_path, records)), step_figures())
+
+
+@pytest.mark.parametrize("excursions", [
+    dict(drop_r=0.120, rise_r=0.020, drop_f=0.030, rise_f=0.090),
+    dict(drop_r=0.030, rise_r=0.090, drop_f=0.120, rise_f=0.020),
+])
+def test_step0_worst_of_both_edges(tmp_path, excursions):
+    result = run_post("step0", write_records(tmp_path, step0_records(**excursions)))
+    assert_figures(result, step_figures(**excursions))
+
+
+# The live band (review finding L6): where a row judges VOUT to 3%, the row
+# must see a VOUT that is out, and a dead regulator is still refused
+
+
+@pytest.mark.parametrize("vout", [1.15, 1.25, 1.09, 1.31])
+def test_main_prints_vout_outside_the_row(tmp_path, vout):
+    result = run_post("main", write_records(tmp_path, main_records(vout_end=vout + 0.002)))
+    assert_figures(result, [("vout_v", vout, 1e-9)])
+
+
+@pytest.mark.parametrize("vout", [0.0, 0.6, 1.07, 1.33, 1.6, 1.8, 2.0])
+def test_main_refuses_dead_vout(tmp_path, vout):
+    result = run_post("main", write_records(tmp_path, main_records(vout_end=vout + 0.002)))
+    assert_refused(result, "dead regulator")
+
+
+def test_dc_prints_an_error_beyond_the_row(tmp_path):
+    # 40 mV low all along: 1.161 V at 0 mA, a dip to 1.150 V
+    records = dc_records(v0=1.161, dip=1.150, v20=1.157)
+    assert_figures(run_post("dc", write_records(tmp_path, records)), [
+        ("vout_err_pct", 0.050 / 1.2 * 100, 1e-6), ("load_reg_mv_per_ma", 0.2, 1e-6), ("g1_min_v", 0.6, 1e-9)])
+
+
+@pytest.mark.parametrize("until, match", [
+    (140, r"wrong load \(before the ramp\): iset 0.005 mA, the row's load is 0 mA"),
+    (9.5, r"wrong load \(the 2 us before the ramp at 10 us\): iset 0.0037"),
+])
+def test_dc_refuses_a_load_before_the_ramp(tmp_path, until, match):
+    # 5 uA programmed from the start, under the edge finder's 20 uA, to the
+    # end or to 0.5 us before the ramp
+    records = dc_records()
+    cols = records["dc.dat"]
+    preload = np.where(cols["time"] < until * US, 5e-6, 0.0)
+    cols["iset"] = cols["iset"] + preload
+    cols["isink"] = cols["isink"] + preload
+    assert_refused(run_post("dc", write_records(tmp_path, records)), match)
+
+
+def test_dc_refuses_a_sink_on_before_the_ramp(tmp_path):
+    records = dc_records()
+    cols = records["dc.dat"]
+    cols["isink"] = np.where(cols["iset"] > 0, cols["isink"], 50e-6)
+    assert_refused(run_post("dc", write_records(tmp_path, records)),
+                   r"dead regulator \(the 2 us before the ramp.*not off")
+
+
+@pytest.mark.parametrize("column", ["vout", "iref"])
+def test_dc_refuses_dead_at_the_end(tmp_path, column):
+    records = dc_records()
+    cols = records["dc.dat"]
+    cols[column] = np.where(cols["time"] > 135 * US, 0.0, cols[column])
+    assert_refused(run_post("dc", write_records(tmp_path, records)), r"dead regulator \(last 2 us")
+
+
+# dc: the error's side and the load regulation's sign (review finding L7)
+
+
+@pytest.mark.parametrize("peak, dip, err", [
+    (1.212, 1.190, 0.012),       # worst on the high side
+    (1.206, 1.190, 0.010),       # worst on the low side
+    (1.215, 1.194, 0.015),
+])
+def test_dc_error_worst_of_both_sides(tmp_path, peak, dip, err):
+    records = dc_records(dip=dip, peak=peak)
+    assert_figures(run_post("dc", write_records(tmp_path, records)), [
+        ("vout_err_pct", err / 1.2 * 100, 1e-6), ("load_reg_mv_per_ma", 0.2, 1e-6), ("g1_min_v", 0.6, 1e-9)])
+
+
+@pytest.mark.parametrize("v0, v20, reg", [
+    (1.197, 1.201, 0.2),         # VOUT rising with load
+    (1.201, 1.197, 0.2),
+    (1.199, 1.205, 0.3),
+    (1.2, 1.19, 0.5),
+])
+def test_dc_load_reg_is_a_magnitude(tmp_path, v0, v20, reg):
+    records = dc_records(v0=v0, v20=v20)
+    result = run_post("dc", write_records(tmp_path, records))
+    assert result.returncode == 0, result.stderr
+    assert dict(figures(result.stdout))["load_reg_mv_per_ma"] == pytest.approx(reg, abs=1e-6)
+
+
+# iq: the supply current's sign (review finding L7)
+
+
+@pytest.mark.parametrize("change", [lambda x: -x, lambda x: 0 * x, lambda x: x - 50e-6])
+def test_iq_refuses_a_current_not_drawn(tmp_path, change):
+    records = iq_records()
+    records["iq.dat"]["idd"] = change(records["iq.dat"]["idd"])
+    assert_refused(run_post("iq", write_records(tmp_path, records)), "not drawn from the supply")
+
+
+def test_iq_takes_a_small_current(tmp_path):
+    records = iq_records()
+    records["iq.dat"]["idd"] = records["iq.dat"]["idd"] * 0.01
+    assert_figures(run_post("iq", write_records(tmp_path, records)), [("iq_ua", 0.382, 1e-6)])
+
+
+# Supply ramps that never start at 0 V (review finding L7)
+
+
+@pytest.mark.parametrize("vdd0", [0.9, 1.8, -0.1, 0.01])
+def test_startup_refuses_a_ramp_not_from_0_v(tmp_path, vdd0):
+    records = startup_records()
+    cols = records["startup.dat"]
+    cols["vdd"] = pwl(cols["time"], (0, vdd0), (2, vdd0), (12, 1.8), (40, 1.8))
+    assert_refused(run_post("startup", write_records(tmp_path, records)), "the supply starts at")
+
+
+def test_bias_start_refuses_a_ramp_not_from_0_v(tmp_path):
+    records = bias_start_records()
+    cols = records["bias_start.dat"]
+    cols["vdd"] = np.full_like(cols["time"], 1.8)
+    assert_refused(run_post("bias_start", write_records(tmp_path, records)), "the supply starts at 1.8 V")
