@@ -3,14 +3,18 @@ iq: Suivo LDO, quiescent supply current at no load after EN rises
 * Timeline: VDD at {vdd} throughout; EN rises at 1 us; no load (0 A: no
 * sink at all); the record ends at 30 us.
 *
-* Writes iq.dat (time, then idd vout iref):
+* Writes iq.dat (time, then idd vout iref en ivref):
 *   idd    the supply current, positive into the regulator (EN and VREF
 *          draw from their own sources, so this is the whole of VDD's)
 *   vout   V(VOUT)
 *   iref   drain current of the bias reference-branch NMOS (XMR)
+*   en     V(EN)
+*   ivref  the current that the VREF pin draws through RREF
 * Reference window: the last 5 us of the record (25-30 us), where the
 * regulator must be alive (VOUT within 3% of 1.2 V, iref >= 0.5 uA); iq_ua
-* is the mean idd there, in uA.
+* is the mean idd there, in uA. vref_off_ua is the mean of |ivref| from 0.2
+* to 0.9 us, where EN is still low: the pin must not load the reference
+* while the regulator is off.
 *
 * signoff supplies the models, temperature, {vdd} {vref} {ven} and the
 * cells; ip/ldo.spice is the top level.
@@ -35,7 +39,7 @@ Xdut VDD 0 VREF EN VOUT ldo
 .param offstate=1
 .include benches/common.inc
 
-.save i(vdd) v(vout) @n.xdut.xl.xbias.xmr.nsg13_hv_nmos[ids]
+.save i(vdd) i(vref) v(en) v(vout) @n.xdut.xl.xbias.xmr.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -46,7 +50,9 @@ tran 5n 30u
 let idd = -i(vdd)
 let vout = v(vout)
 let iref = @n.xdut.xl.xbias.xmr.nsg13_hv_nmos[ids]
-wrdata iq.dat idd vout iref
+let en = v(en)
+let ivref = -i(vref)
+wrdata iq.dat idd vout iref en ivref
 .endc
 
 .end

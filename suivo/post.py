@@ -26,9 +26,9 @@ main        main.dat: time vout iref isink iset. Window (load, alive and
             figure): last 2 us, at 10 mA. vout_v: mean vout there.
 dc          dc.dat: time vout isink iset iref g1. iset holds 0, ramps, holds.
             Load: iset exactly 0 A and the sink off over the 2 us before
-            iset last leaves 0 A. Alive: the 2 us before the ramp's edge
-            (where iset leaves 0.1% of its top), and the last 2 us, at
-            20 mA. Over [ramp edge, end]: vout_err_pct,
+            iset last leaves 0 A (see held). Alive: the 2 us before the
+            ramp's edge (where iset leaves 0.1% of its top), and the last
+            2 us, at 20 mA. Over [ramp edge, end]: vout_err_pct,
             max |vout - 1.2| / 1.2 * 100; g1_min_v, min g1.
             load_reg_mv_per_ma: |vout(start window) - vout(end window)| in mV
             over mean iset in the end window in mA, a magnitude.
@@ -43,7 +43,8 @@ step, step0 step.dat: time vout iset isink iref i_mp1 i_mp2. Edges from iset
             (suivo.measure.step_edges). Load and alive: the 1 us before the
             rising edge and the last 1 us of the record at the low level
             (0.1 mA for step, exactly 0 A with the sink off for step0),
-            and the last 1 us before the falling edge at 20 mA.
+            and the last 1 us before the falling edge at 20 mA (the load
+            over each window up to its last sample at the load, see held).
             undershoot_mv, overshoot_mv: worst over both edges, against the
             mean of the 1 us before each edge; settle_us twice (rising edge,
             then falling), +-12 mV around the mean of the last 1 us of each
@@ -150,6 +151,21 @@ def means(t: np.ndarray, t0: float, t1: float, **cols: np.ndarray) -> dict[str, 
     return {name: m.window_mean(t, y, t0, t1) for name, y in cols.items()}
 
 
+def held(t: np.ndarray, iset: np.ndarray, load: float, t1: float, width: float) -> tuple[float, float]:
+    """Window of the load check for the window [t1 - width, t1]: it ends at
+    the last sample in that window where iset is within the row's load's
+    tolerance, or at t1 if there is none.
+
+    An edge found at 0.1% of its size (suivo.measure.edge_start) can leave
+    a sample or, on the dc ramp, 0.8 us of the edge in the window before it,
+    enough to move a mean of 0 A above SET_FLOOR.
+    """
+    tol = m.SET_TOL * abs(load) + m.SET_FLOOR
+    near = np.nonzero((t >= t1 - width) & (t <= t1) & (np.abs(iset - load) <= tol))[0]
+    end = float(t[near[-1]]) if near.size else t1
+    return end - width, end
+
+
 def bench_main(d: Path) -> list[tuple[str, float]]:
     t, vout, iref, isink, iset = tran(d / "main.dat", TSTOP["main"], "vout", "iref", "isink", "iset")
     t0, t1 = m.last_window(t, 2 * US)
@@ -167,20 +183,14 @@ def bench_dc(d: Path) -> list[tuple[str, float]]:
         raise m.Undecidable("iset never rises above 0")
     if abs(iset[0]) > m.EDGE_TOL * top:
         raise m.Undecidable(f"iset starts at {iset[0] * 1e3:.4g} mA, not 0")
-    r = m.edge_start(iset, float(iset[0]), top)
-    t_rs = float(t[r])
+    t_rs = float(t[m.edge_start(iset, float(iset[0]), top)])
 
-    # 0 A before the ramp
-    # The edge above lies up to 20 uA into the ramp, so the load is checked
-    # over the 2 us before iset last leaves 0 A instead.
-    zero = np.nonzero(np.abs(iset[:r + 1]) <= m.SET_FLOOR)[0]
-    if zero.size == 0:
-        raise WrongLoad(f"wrong load (before the ramp): iset {iset[0] * 1e3:.5g} mA, the row's load is 0 mA")
-    t_zero = float(t[zero[-1]])
-    where = f"the 2 us before the ramp at {t_zero / US:.4g} us"
-    held = means(t, t_zero - 2 * US, t_zero, isink=isink, iset=iset)
-    check_load(where, held["iset"], 0.0)
-    check_alive(where, isink=held["isink"], iset=0.0)
+    # 0 A and the sink off before the ramp
+    t0, t1 = held(t, iset, 0.0, t_rs, 2 * US)
+    where = f"the 2 us before the ramp at {t1 / US:.4g} us"
+    zero = means(t, t0, t1, isink=isink, iset=iset)
+    check_load(where, zero["iset"], 0.0)
+    check_alive(where, isink=zero["isink"], iset=0.0)
 
     start = means(t, t_rs - 2 * US, t_rs, vout=vout, iref=iref)
     check_alive(f"the 2 us before the ramp's edge at {t_rs / US:.4g} us", **start, vout_tol=m.VOUT_WIDE)
@@ -246,8 +256,8 @@ def bench_step(d: Path, bench: str = "step") -> list[tuple[str, float]]:
         ("the last 1 us of step.dat", t_end - US, t_end, low),
     )
     for where, t0, t1, load in windows:
-        w = means(t, t0, t1, vout=vout, iref=iref, isink=isink, iset=iset)
-        check_load(where, w["iset"], load)
+        check_load(where, m.window_mean(t, iset, *held(t, iset, load, t1, US)), load)
+        w = means(t, t0, t1, vout=vout, iref=iref, isink=isink)
         check_alive(where, vout=w["vout"], iref=w["iref"], isink=w["isink"], iset=load)
 
     drops, rises, settles = [], [], []
@@ -334,7 +344,7 @@ def bench_brownout(d: Path) -> list[tuple[str, float]]:
 
 
 def bench_iq(d: Path) -> list[tuple[str, float]]:
-    t, idd, vout, iref = tran(d / "iq.dat", TSTOP["iq"], "idd", "vout", "iref")
+    t, idd, vout, iref, en, ivref = tran(d / "iq.dat", TSTOP["iq"], "idd", "vout", "iref", "en", "ivref")
     t0, t1 = m.last_window(t, 5 * US)
     w = means(t, t0, t1, idd=idd, vout=vout, iref=iref)
     check_alive("last 5 us of iq.dat", vout=w["vout"], iref=w["iref"])
@@ -343,7 +353,12 @@ def bench_iq(d: Path) -> list[tuple[str, float]]:
     if not w["idd"] > 0:
         raise m.Undecidable(f"supply current {w['idd'] * 1e6:.4g} uA over the last 5 us: "
                             "not drawn from the supply")
-    return [("iq_ua", w["idd"] * 1e6)]
+
+    # EN low: the VREF pin's current, either sign, before EN rises at 1 us
+    off = (t >= 0.2 * US) & (t <= 0.9 * US)
+    if not np.any(off) or np.any(en[off] > 0.1):
+        raise m.Undecidable("EN is not low from 0.2 to 0.9 us")
+    return [("iq_ua", w["idd"] * 1e6), ("vref_off_ua", float(np.mean(np.abs(ivref[off]))) * 1e6)]
 
 
 def bench_bias_start(d: Path) -> list[tuple[str, float]]:

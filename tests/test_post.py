@@ -279,6 +279,9 @@ def iq_records():
         "idd": pwl(t, (0, 0), (2, 300e-6), (10, 42e-6), (24, 42e-6), (26, 38e-6), (30, 38e-6)),
         "vout": pwl(t, (0, 0), (3, 1.2), (30, 1.2)),
         "iref": np.full_like(t, 2e-6),
+        "en": pwl(t, (0, 0), (1, 0), (1.01, 1.2), (30, 1.2)),
+        # the VREF pin: 20 nA out of it while EN is low, then 1 nA into it
+        "ivref": pwl(t, (0, -20e-9), (1, -20e-9), (1.01, 1e-9), (30, 1e-9)),
     }}
 
 
@@ -312,7 +315,7 @@ BENCHES = {
     "enable": (enable_records, [("vout_peak_v", 1.28, 1e-9)]),
     "brownout": (brownout_records, [("vout_peak_v", 1.31, 1e-9), ("peak_0ma_v", 1.24, 1e-9),
                                     ("peak_20ma_v", 1.31, 1e-9)]),
-    "iq": (iq_records, [("iq_ua", 38.2, 1e-6)]),
+    "iq": (iq_records, [("iq_ua", 38.2, 1e-6), ("vref_off_ua", 0.02, 1e-9)]),
     "bias_start": (bias_start_records, [("iref_ua", 2.0, 1e-9), ("iref_ua", 3.0, 1e-9),
                                         ("bgood_lag_ns", 50.0, 1e-6)]),
 }
@@ -610,6 +613,12 @@ def test_bias_start_refuses_when_en_never_falls(tmp_path):
     assert_refused(run_post("bias_start", write_records(tmp_path, records)), "EN never falls")
 
 
+def test_iq_refuses_en_high_at_the_start(tmp_path):
+    records = iq_records()
+    records["iq.dat"]["en"] = np.full_like(records["iq.dat"]["time"], 1.2)
+    assert_refused(run_post("iq", write_records(tmp_path, records)), "EN is not low")
+
+
 def test_bias_start_refuses_when_bgood_stays_high(tmp_path):
     records = bias_start_records()
     records["bias_start.dat"]["bgood"] = np.full_like(records["bias_start.dat"]["time"], 1.8)
@@ -826,6 +835,23 @@ def test_step0_refuses_a_sink_on_at_0_a(tmp_path, t0, t1, where):
     assert_refused(run_post("step0", write_records(tmp_path, records)), rf"dead regulator \({where}.*not off")
 
 
+def test_step0_edge_sample_before_the_edge(tmp_path):
+    # a sample 0.75 ns into the rising edge, at 15 uA, is still the edge's
+    # start (within 20 uA); it must not read as a load before the edge
+    records = step0_records()
+    cols = records["step.dat"]
+    t = cols["time"]
+    t_new = T_R * US + 0.75e-9
+    at = int(np.searchsorted(t, t_new))
+    for name, y in cols.items():
+        cols[name] = np.insert(y, at, np.interp(t_new, t, y))
+    assert cols["iset"][at] == pytest.approx(15e-6)
+    # the edge starts 0.75 ns later: t_dz_ns within 1 ns, the rest within
+    # 1e-3 or the grid's tolerance
+    loose = [(n, v, 1.0 if n == "t_dz_ns" else max(tol, 1e-3)) for n, v, tol in step_figures()]
+    assert_figures(run_post("step0", write_records(tmp_path, records)), loose)
+
+
 def test_step0_ignores_the_sink_s_leakage_at_0_a(tmp_path):
     records = step0_records()
     cols = records["step.dat"]
@@ -866,7 +892,7 @@ def test_dc_prints_an_error_beyond_the_row(tmp_path):
 
 
 @pytest.mark.parametrize("until, match", [
-    (140, r"wrong load \(before the ramp\): iset 0.005 mA, the row's load is 0 mA"),
+    (140, r"wrong load \(the 2 us before the ramp at 10.1 us\): iset 0.005.* mA, the row's load is 0 mA"),
     (9.5, r"wrong load \(the 2 us before the ramp at 10 us\): iset 0.0037"),
 ])
 def test_dc_refuses_a_load_before_the_ramp(tmp_path, until, match):
@@ -936,7 +962,7 @@ def test_iq_refuses_a_current_not_drawn(tmp_path, change):
 def test_iq_takes_a_small_current(tmp_path):
     records = iq_records()
     records["iq.dat"]["idd"] = records["iq.dat"]["idd"] * 0.01
-    assert_figures(run_post("iq", write_records(tmp_path, records)), [("iq_ua", 0.382, 1e-6)])
+    assert_figures(run_post("iq", write_records(tmp_path, records)), [("iq_ua", 0.382, 1e-6), ("vref_off_ua", 0.02, 1e-9)])
 
 
 # Supply ramps that never start at 0 V (review finding L7)
