@@ -64,8 +64,13 @@ enable      enable_0ma.dat, enable_20ma.dat (+ isink iset, 20 mA),
 brownout    brownout_0ma.dat, brownout_20ma.dat (+ isink iset, 20 mA): time
             vout iref vdd. Alive: last 2 us of each. vout_peak_v: max vout
             over both; peak_0ma_v, peak_20ma_v: each file's.
-iq          iq.dat: time idd vout iref. Window (alive and figure): last
-            5 us. iq_ua: mean idd, which must be above 0.
+dip         dip_07.dat, dip_09.dat, dip_11.dat, dip_09_20ma.dat (+ isink
+            iset, 20 mA): time vout iref vdd. Alive: last 2 us of each.
+            vout_peak_v: max vout over all four; peak_07_v, peak_09_v,
+            peak_11_v, peak_09_20ma_v: each file's.
+iq          iq.dat: time idd vout iref en ivref. Window (alive and figure):
+            last 5 us. iq_ua: mean idd, which must be above 0. EN must be
+            low from 0.2 to 0.9 us; vref_off_ua: mean |ivref| there.
 bias_start  bias_start.dat: time vdd en iref (bias alone: no vout check).
             vdd must start at 0 V. iref_ua twice: mean iref over the 2 us
             before EN first falls through half its high level, then over the
@@ -98,6 +103,7 @@ TSTOP = {
     "startup": 40e-6,
     "enable": 45e-6,
     "brownout": 45e-6,
+    "dip": 30e-6,
     "iq": 30e-6,
     "bias_start": 80e-6,
 }
@@ -343,6 +349,12 @@ def bench_brownout(d: Path) -> list[tuple[str, float]]:
     ]
 
 
+def bench_dip(d: Path) -> list[tuple[str, float]]:
+    names = ("dip_07", "dip_09", "dip_11", "dip_09_20ma")
+    peaks = peaks_alive(d, "dip", names, ("dip_09_20ma",))
+    return [("vout_peak_v", max(peaks.values()))] + [(f"peak_{n[4:]}_v", peaks[n]) for n in names]
+
+
 def bench_iq(d: Path) -> list[tuple[str, float]]:
     t, idd, vout, iref, en, ivref = tran(d / "iq.dat", TSTOP["iq"], "idd", "vout", "iref", "en", "ivref")
     t0, t1 = m.last_window(t, 5 * US)
@@ -407,6 +419,7 @@ BENCHES = {
     "startup": bench_startup,
     "enable": bench_enable,
     "brownout": bench_brownout,
+    "dip": bench_dip,
     "iq": bench_iq,
     "bias_start": bench_bias_start,
 }
