@@ -246,10 +246,11 @@ def startup_records(drift=0.0):
 
 ENABLE_FILES = ("enable_0ma.dat", "enable_20ma.dat", "enable_toggle.dat")
 BROWNOUT_FILES = ("brownout_0ma.dat", "brownout_20ma.dat")
+DIP_FILES = ("dip_07.dat", "dip_09.dat", "dip_11.dat", "dip_09_20ma.dat")
 
 
-def peak_records(files, peaks):
-    t = grid(45, 10)
+def peak_records(files, peaks, tstop=45):
+    t = grid(tstop, 10)
     out = {}
     for name, peak in zip(files, peaks):
         cols = {"time": t, "vout": pwl(t, (0, 0), (2, peak), (4, 1.2), (20, 1.2)),
@@ -259,6 +260,8 @@ def peak_records(files, peaks):
             cols["iset"] = np.full_like(t, 20e-3)
         if name.startswith("brownout"):
             cols["vdd"] = pwl(t, (0, 1.6), (8, 1.6), (9, 1.2), (11, 1.2), (12, 1.6), (20, 1.6))
+        if name.startswith("dip"):
+            cols["vdd"] = pwl(t, (0, 1.6), (8, 1.6), (8.1, 0.9), (9.1, 0.9), (9.2, 1.6), (20, 1.6))
         out[name] = cols
     return out
 
@@ -269,6 +272,10 @@ def enable_records(peaks=(1.25, 1.22, 1.28)):
 
 def brownout_records(peaks=(1.24, 1.31)):
     return peak_records(BROWNOUT_FILES, peaks)
+
+
+def dip_records(peaks=(1.33, 1.26, 1.27, 1.37)):
+    return peak_records(DIP_FILES, peaks, tstop=30)
 
 
 def iq_records():
@@ -315,6 +322,8 @@ BENCHES = {
     "enable": (enable_records, [("vout_peak_v", 1.28, 1e-9)]),
     "brownout": (brownout_records, [("vout_peak_v", 1.31, 1e-9), ("peak_0ma_v", 1.24, 1e-9),
                                     ("peak_20ma_v", 1.31, 1e-9)]),
+    "dip": (dip_records, [("vout_peak_v", 1.37, 1e-9), ("peak_07_v", 1.33, 1e-9), ("peak_09_v", 1.26, 1e-9),
+                          ("peak_11_v", 1.27, 1e-9), ("peak_09_20ma_v", 1.37, 1e-9)]),
     "iq": (iq_records, [("iq_ua", 38.2, 1e-6), ("vref_off_ua", 0.02, 1e-9)]),
     "bias_start": (bias_start_records, [("iref_ua", 2.0, 1e-9), ("iref_ua", 3.0, 1e-9),
                                         ("bgood_lag_ns", 50.0, 1e-6)]),
@@ -434,6 +443,8 @@ DEAD = [
     ("enable", "enable_toggle.dat", "iref", set_to(1e-9)),
     ("brownout", "brownout_0ma.dat", "vout", scaled(0.9)),
     ("brownout", "brownout_20ma.dat", "isink", scaled(0.9)),
+    ("dip", "dip_07.dat", "iref", set_to(1e-9)),
+    ("dip", "dip_09_20ma.dat", "isink", scaled(0.9)),
     ("iq", "iq.dat", "vout", set_to(0.0)),
     ("iq", "iq.dat", "iref", set_to(1e-9)),
 ]
@@ -738,6 +749,7 @@ WRONG_LOAD = [
     ("step0", "step.dat", scale_load(0.5)),         # 0 -> 10 -> 0 mA
     ("enable", "enable_20ma.dat", set_load(10e-3)),
     ("brownout", "brownout_20ma.dat", set_load(10e-3)),
+    ("dip", "dip_09_20ma.dat", set_load(10e-3)),
 ]
 
 
