@@ -47,7 +47,7 @@ LOADS := 0,1e-5,1e-4,3e-4,1e-3,2e-3,5e-3,1e-2,2e-2
 
 crossings: deps layout
 	{ echo "# make crossings: signoff sim sweeps/crossings.toml BENCH, extracted core, every crossing corner"; \
-	  for b in bias_start main startup step step0 brownout; do signoff sim sweeps/crossings.toml $$b; echo "exit $$?"; done; \
+	  for b in bias_start main startup step step0 brownout dip; do signoff sim sweeps/crossings.toml $$b; echo "exit $$?"; done; \
 	  signoff sim sweeps/crossings.toml loop --at iload=$(LOADS); echo "exit $$?"; } 2>&1 | tee sweeps/crossings.txt
 
 plots: deps layout

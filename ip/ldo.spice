@@ -13,8 +13,8 @@
 * the pass array; the array's own gate wire is in ldo_pass), ENH 20 fF (bias
 * to core), VREFF 10 fF (soft start to core).
 .subckt ldo_open VDD VSS VREF EN VOUT VSNO VSNS VFBD VFBG
-XBIAS VDD VSS EN ENH BGOOD VBP VBN VBNC ldo_bias
-XSS   VDD VSS VREF VFBG G1 VREFF ENH BGOOD VBP ldo_ss
+XBIAS VDD VSS EN UV ENH BGOOD VBP VBN VBNC ldo_bias
+XSS   VDD VSS VREF VFBG G1 VREFF ENH BGOOD VBP UV ldo_ss
 XCORE VDD VSS VREFF VFBG VOUT VSNS G1 ENH BGOOD VBP VBN VBNC ldo_core
 XPASS VDD G1 VOUT ldo_pass
 XDIV  VSNS VFBD VSS ldo_div

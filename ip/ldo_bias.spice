@@ -3,6 +3,8 @@
 * Ports
 *   VDD   supply, 1.6 to 2.0 V            VSS  ground and substrate
 *   EN    enable, 1.2 V domain (high 0.9 V..VDD, low < 0.3 V), high = on
+*   UV    supply low, from the supply monitor in ldo_ss, VDD level, high =
+*         VDD below about 1.33 V: BGOOD falls
 *   ENH   EN shifted to VDD level, high = on
 *   BGOOD bias good, VDD level, high = good (reference running, 0.5-2 us
 *         after its current is established; low while EN is low)
@@ -30,7 +32,9 @@
 *
 * BGOOD: node B is charged by a copy of the reference (XMDB, Iref/2) into XCB
 * and held empty through XMBR while SN is high (reference not running, EN
-* low, supply too low for the reference); two inverters square it up. The
+* low, supply too low for the reference), through XMBE while ENH is low and
+* through XMBU while UV is high (a supply dip that the reference rides
+* through, or too fast for SN); two inverters square it up. The
 * reference needs about 1.1-1.4 V of supply to reach its final current, so
 * BGOOD rises 0.5-2 us later, at 1.2-1.6 V on a 10 us ramp.
 *
@@ -48,7 +52,7 @@
 * Resistors: rppd, third terminal (body) at VSS. Unit RU = w=0.5u l=20u b=1,
 * about 21 kOhm, repeated so that the ratios RN/R1 and RP/R1 are counts.
 
-.subckt ldo_bias VDD VSS EN ENH BGOOD VBP VBN VBNC
+.subckt ldo_bias VDD VSS EN UV ENH BGOOD VBP VBN VBNC
 
 * ---- reference: NMOS-diode branch (XMR carries iref)
 XMP1  PA   VBP  VDD VDD sg13_hv_pmos w=2u l=2u ng=1  ; = core VBP unit, 1:1 mirror
@@ -116,6 +120,7 @@ XMDB  B    VBP  VDD VDD sg13_hv_pmos w=1u l=2u ng=1  ; about Iref/2 into XCB
 XCB   B    VSS  cap_cmim w=22u l=22u                 ; 0.73 pF: 0.5-2 us from 0 to the inverter threshold
 XMBR  B    SN   VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ; empties B while the reference is off
 XMBE  B    ENB  VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1  ; and at once when ENH falls, within a 10 ns glitch of ENH
+XMBU  B    UV   VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1  ; and while the supply monitor in ldo_ss reads a low supply
 XMB1  BN   B    VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1  ; long: small crowbar while B ramps
 XMB2  BN   B    VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1  ; long, as XMB1
 XCBN  VDD  BN   cap_cmim w=7u l=7u                   ; BN follows VDD at power-up: BGOOD low

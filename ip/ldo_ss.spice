@@ -1,5 +1,6 @@
-* ldo_ss: soft start on VREF and the dropout clamp (stays a schematic cell)
-.subckt ldo_ss VDD VSS VREF VFB G1 VREFF ENH BGOOD VBP
+* ldo_ss: soft start on VREF, the dropout and saturation clamps and the supply
+* monitor (stays a schematic cell)
+.subckt ldo_ss VDD VSS VREF VFB G1 VREFF ENH BGOOD VBP UV
 * Soft start (F6): VREF reaches the EA through 250 kOhm and 4 pF (tau 1 us,
 * about 1.8 us at ss_cold with the resistor and capacitor at their worst).
 * The capacitor is held empty while ENH or BGOOD is low, so the EA's
@@ -44,9 +45,10 @@ XMSI  VREF RUN RS0 VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; tens of kOhm at 1.2 V of
 * that of the core without the clamp.
 * Divider: 10 rhigh units of w=0.5u l=100u (about 300 kOhm each), 3 below
 * VLIM and 7 above, so 0.3 is a ratio of like units; 3 MOhm: 0.6 uA at
-* 1.8 V. XMLE cuts it while BGOOD is low (EN low or the bias not running):
-* no current with EN low. Switched by ENH instead, it collapsed the time
-* step on an EN edge at ff_hot (enable bench, copy XC).
+* 1.8 V. XMLE cuts it while ENH is low: no current with EN low. The supply
+* monitor below reads VLIM while BGOOD is low, so BGOOD cannot switch it.
+* (An ENH switch once collapsed the time step on an EN edge at ff_hot; the
+* level shifter's XCN1 mended that, doc/failures.md items 17, 18, 31.)
 XRL1  VDD  RL1  VSS rhigh w=0.5u l=100u b=0
 XRL2  RL1  RL2  VSS rhigh w=0.5u l=100u b=0
 XRL3  RL2  RL3  VSS rhigh w=0.5u l=100u b=0
@@ -57,7 +59,7 @@ XRL7  RL6  VLIM VSS rhigh w=0.5u l=100u b=0
 XRL8  VLIM RL8  VSS rhigh w=0.5u l=100u b=0
 XRL9  RL8  VLO  VSS rhigh w=0.5u l=100u b=0
 XRL10 VLO  RLE  VSS rhigh w=0.5u l=100u b=0
-XMLE  RLE  BGOOD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMLE  RLE  ENH  VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * Comparator with a dead zone: a PMOS pair (VFB against VLIM) on a tail of
 * one VBP unit. XMCM/XMCO copy the VFB side's current onto Y against the
 * VLIM side's; only the excess of the VLIM side flows into the diode XMCD
@@ -110,4 +112,24 @@ XMEM  YE   YE   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMEO  W    YE   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMED  W    W    VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMEK  VREFF W   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+*
+* Supply monitor (fast supply dips). A dip to 0.7-1.1 V with 100 ns edges
+* left BGOOD high (the bias kept running, or its detector was too slow), so
+* V1 and G1 wound down to VSS and the returning supply lifted the output to
+* 1.31-1.39 V. UV rises while VDD is below about 1.33 V (VLIM = 0.3 VDD
+* below VREF), and the bias then empties BGOOD's delay capacitor: V1 and G1
+* are pulled to VDD, the soft start is emptied and runs again on the return.
+* A PMOS pair as the dropout clamp's (VLIM against the VREF pin) on half a
+* VBP unit; its VREF side pushes into U, a copy of its VLIM side pulls U
+* down. With no tail current (bias stopped, supply too low for the pair)
+* the leaker XMVL holds U low, so a dead monitor reads "supply low".
+XMVT  CV   VBP  VDD VDD sg13_hv_pmos w=1u l=2u ng=1   ; half a VBP unit, 0.34-0.68 uA
+XMVA  YV   VLIM CV  CV  sg13_hv_pmos w=16u l=1u ng=2  ; as the clamp's pair
+XMVB  U    VREF CV  CV  sg13_hv_pmos w=16u l=1u ng=2  ; gate on the pin: leakage only, no DC
+XMVM  YV   YV   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMVO  U    YV   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMVL  U    VDD  VSS VSS sg13_hv_nmos w=0.3u l=200u ng=1 ; leaker, tens of nA: well under the tail
+* UV = not U, long devices: small crowbar while U crosses
+XMUP  UV   U    VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
+XMUN  UV   U    VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
 .ends ldo_ss

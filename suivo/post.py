@@ -103,7 +103,7 @@ TSTOP = {
     "startup": 40e-6,
     "enable": 45e-6,
     "brownout": 45e-6,
-    "dip": 30e-6,
+    "dip": 40e-6,
     "iq": 30e-6,
     "bias_start": 80e-6,
 }

@@ -275,7 +275,7 @@ def brownout_records(peaks=(1.24, 1.31)):
 
 
 def dip_records(peaks=(1.33, 1.26, 1.27, 1.37)):
-    return peak_records(DIP_FILES, peaks, tstop=30)
+    return peak_records(DIP_FILES, peaks, tstop=40)
 
 
 def iq_records():

@@ -246,3 +246,38 @@ that lift.
     ss_cold`); the rows undershoot_0a and settling_0a stay open in
     signoff/pending. The class-AB boost of the plan's finding F5 (a G1
     pull-down driven by VOUT's slope) is the next candidate.
+
+## Fast supply dips (ldo_bias, ldo_ss)
+
+31. **Overshoot after a fast supply dip, 1.370 V at tt** (dip bench, fresh
+    review's case R2; `signoff sim signoff/ldo.toml dip --corner tt`,
+    extracted core). VDD 1.6 V falls to 0.9 V in 100 ns, holds 1 us and
+    returns in 100 ns. Under 20 mA the output collapses to 0.05 V, the loop
+    drives G1 to VSS, and the bias keeps running at 0.42 uA, so BGOOD stays
+    high and the soft start is not run again; the saturation clamp (item
+    27) pulls VREFF only from 0.40 to 0.21 V in the 1 us. When the supply
+    returns MP1 is fully on and charges the 100 pF past 1.2 V within
+    about 50 ns, faster than G1 can rise: peak 1.370 V. A dip to 0.7 V
+    at no load peaks at 1.328 V: the bias stops (iref 0.03-0.07 uA), but
+    XCSN couples SN below VSS as VDD falls, the leaker cannot lift it at
+    0.7 V of supply, XMBR never empties the delay capacitor, and BGOOD
+    follows VDD down instead of falling; V1 winds down to VSS and MP2 lifts
+    the output on the return. Dips to 0.9 and 1.1 V at no load peak at
+    1.263 and 1.273 V. Scratch deck with the internal nodes saved, same
+    corner. The mend needs BGOOD (or a detector of its own) to fall within
+    the dip from the supply's level, independent of the bias, so that the
+    pull-ups hold V1 and G1 at VDD and the soft start runs again on the
+    return.
+
+    Fix: a supply monitor in ldo_ss (UV high while VLIM = 0.3 VDD is below
+    VREF, VDD below about 1.33 V) empties BGOOD's delay capacitor through
+    XMBU in ldo_bias; the clamp's divider switch XMLE moved from BGOOD to
+    ENH so that the monitor sees VLIM while BGOOD is low. A leaker on U
+    makes a monitor without tail current read "supply low". First cut,
+    leaker w=0.3u l=50u: every dip's peak was the settled output, but Iq
+    rose to 54.04 uA at tt and start-up at ss_cold to 18.85 us (the monitor
+    releases BGOOD only once the pair has headroom, at VDD of about 1.42 V
+    on the 10 us ramp). Leaker l=200u: Iq 53.93 uA at tt, start-up at
+    ss_cold 18.47 us (17.30 us before the monitor), dip peaks equal to the
+    settled output (1.2031 V at tt, `signoff sim signoff/ldo.toml dip
+    --corner tt`; the whole run's figures are in the README).
