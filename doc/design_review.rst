@@ -1,59 +1,227 @@
-Design review: cases that held
-==============================
+Design review
+=============
 
-Cases raised by a second review of the plan (read from the plan and the
-specification, nothing simulated) that held when run, each with the run that
-showed it and what the design does about it. All runs are schematic runs of
-this project (ngspice 45, the kit's models).
+The architecture had three reviews, and each case below was run. F1-F8 come
+from the review of the plan, cases S1 and S2 from a second reading of the
+plan, L1-L10 from the review of the first build (circuit, benches and
+measurement code), and R1-R5 from a fresh reading of the changed circuit and
+the layout plan before the core was drawn.
 
-1. The loop bench could not see the fast loop through Cc
----------------------------------------------------------
+Unless a row names another run, its figures come from one
+``signoff run signoff/ldo.toml`` on 2026-12-24 with the circuit of commit
+b87f1b2. In that run ldo_core is the extracted layout (capacitance only) and
+every other cell is its schematic. Figures are given as tt / ss_cold /
+ss_hot / ff_hot.
 
-Cc joins VOUT to the error amplifier's cascode source. Together with the
-cascode, V1 and MP2 (and MP1 above the mode change) it closes a fast local
-loop, VOUT - Cc - cascode - V1 - pass devices - VOUT, whose second pole is the
-cascode's gm/Cc. A loop break at the VFB gate alone leaves that loop closed
-inside the plant and reports only the slow main loop.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 16 18
 
-What was run: the first cut (Cc 3 pF into a cascode of 4-7 uA) broken in the
-wire feeding Cc and the divider had 5-37 deg of margin at 3-25 MHz, while its
-VFB break looked sound (design runs; docs/failures.md, item 6). On the present
-design the two breaks still differ by about 20 deg where MP2 carries the load:
-``signoff sim signoff/ldo.toml loop --corner tt`` gave 73.7 deg at the VFB
-gate and 52.1 deg in the Cc wire at no load, and 83.3 deg against 61.7 deg
-at 1 mA.
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - F1
+     - serious
+     - Loop crossover planned without the divider's 1/3.
+     - gm1 kept small on purpose, so that the fast loop through Cc keeps its
+       margin (failures item 6). Crossover 0.43-1.47 MHz, under the plan's
+       2 MHz.
+     - loop bench, ugf_hz at 0-20 mA; rows psrr_10k, undershoot, settling
+     - The rows hold. Crossover 0.56-1.19 / 0.47-1.00 / 0.43-0.94 /
+       0.65-1.47 MHz.
+   * - F2
+     - serious
+     - The zero-load pole needs more MP2 current than the divider gave.
+     - Divider of 110 kOhm (10.9 uA at 1.2 V), so MP2 carries 7.5-17.5 uA
+       at no load.
+     - loop bench at 0 A, pm_deg and i_mp2_ua
+     - Met. 59.2 / 56.1 / 59.6 / 65.8 deg at 0 A with 10.9 / 7.5 / 10.5 /
+       17.5 uA.
+   * - F3
+     - serious
+     - MP1 sized at full gate drive in dropout.
+     - MP1 2.5 mm, so G1 stays above 0.4 V at 1.6 V and 20 mA.
+     - dc bench at 1.6 V, g1_min_v
+     - Met. 0.538 / 0.436 / 0.491 / 0.654 V.
+   * - F4
+     - serious
+     - G1 not referred to VDD at heavy load.
+     - M19 ties G1 to VDD, and M21 is cascoded.
+     - psrr bench at 20 mA, g1_ripple_ratio and psrr_10k_db
+     - Met. Ratio 1.03 / 1.10 / 1.18 / 1.02, psrr_10k 76.8 / 73.6 / 51.7 /
+       78.0 dB.
+   * - F5
+     - serious
+     - MP1's turn-on from cut-off was not budgeted.
+     - None in the circuit yet. MP2 carries 2.2-2.7 mA while G1 crosses MP1's
+       dead zone. A class-AB boost is the candidate (see L1).
+     - step bench, t_dz_ns and i_mp2_peak_ma; row undershoot
+     - Rows met (undershoot 122.8 / 157.6 / 135.9 / 146.9 mV). Dead zone
+       125 / 148 / 147 / 109 ns, over the plan's 100 ns.
+   * - F6
+     - serious
+     - Windup at start-up and enable.
+     - Soft start held empty until ENH and BGOOD, V1 and G1 pulled to VDD
+       until BGOOD, dropout and saturation clamps on the soft start.
+     - startup and enable benches; rows startup_peak, enable_peak
+     - Met. No peak above the settled output (at most 1.2072 V at ff_hot).
+   * - F7
+     - serious
+     - Benches that pass a dead regulator.
+     - Every post script checks the reference current, the output and the
+       sink, and prints nothing on a dead record.
+     - pytest, tests/test_post.py (dead-regulator cases for every bench)
+     - Passes in CI.
+   * - F8
+     - serious
+     - The behavioural model had no light-load state.
+     - Not built yet.
+     - model bench
+     - Open (signoff/pending: model_bench, model_undershoot).
+   * - S1
+     - serious
+     - A loop break at the VFB gate alone leaves the fast loop through Cc
+       closed. The first cut had 5-37 deg there while its VFB break looked
+       sound (failures item 6).
+     - Cc's plate has its own pin (VOUTC), joined through the sense wire. The
+       loop bench breaks each wire in turn.
+     - loop bench, pm2_deg; row cc_loop_margin
+     - Met. At least 58.7 / 56.1 / 57.2 / 57.8 deg over 9 loads.
+   * - S2
+     - moderate
+     - With VREF and EN present while VDD is 0, a soft start switched by ENH
+       alone starts full.
+     - The discharge switch is driven by NAND(ENH, BGOOD), and the filter's
+       time constant was cut to 1 us (failures item 12).
+     - startup bench (a scratch copy with the switch on ENH alone was run
+       at the four corners; it started full but did not overshoot)
+     - Met. Start-up 14.1 / 18.5 / 15.9 / 10.8 us, peak at most 1.2072 V.
+   * - L1
+     - serious
+     - Step from and back to exactly 0 A: 249 mV and 2.98 us at ss_cold on
+       the first build.
+     - Four mends tried and dropped (failures item 30). Next candidate is the
+       class-AB boost of F5.
+     - step0 bench; rows undershoot_0a, overshoot_0a, settling_0a
+     - Open. Undershoot 150.3 / 211.2 / 161.1 / 176.3 mV, settling 1.74 /
+       2.63 / 1.92 / 1.64 us, overshoot met.
+   * - L2
+     - serious
+     - Settling margin 32 ns at ss_cold, before extraction.
+     - Aim of 10% margin on every binding row before drawing.
+     - every binding row on the extracted core
+     - Partly met. Every binding row holds. Settling 1.478 us (ss_cold) and
+       start-up 18.5 us (ss_cold) lie inside the 10% band, phase margin
+       56.1 deg, iq 53.93 uA.
+   * - L3
+     - serious
+     - The bias start-up depended on VBN's load.
+     - The start-up sense sits under a cascode on VBNC, so it reads zero
+       until the cascodes conduct (failures item 26). The bench loads the
+       bias lines with the gate area that they drive in the regulator.
+     - bias_start bench; row bias_start
+     - Met. 0.93 / 0.67 / 1.03 / 1.34 uA.
+   * - L4
+     - serious
+     - Brown-out 1.6-1.2-1.6 V under 20 mA peaked at 1.320 V.
+     - A saturation clamp on the soft start, independent of the load
+       (failures item 27).
+     - brownout bench at 0 and 20 mA; row brownout_peak
+     - Met. At most 1.2073 V (ff_hot), 1.2003 V under 20 mA.
+   * - L5
+     - moderate
+     - EN low: the VREF pin drew 1.6 uA through the discharged filter.
+     - A switch (XMSI) between the pin and the filter's resistor opens
+       while the filter is emptied.
+     - iq bench, vref_off_ua; row vref_off
+     - Met. At most 9.3e-5 uA (ss_cold).
+   * - L6
+     - serious
+     - Post scripts did not check the row's load or the record's length.
+     - Each post checks its load and the deck's stop time.
+     - pytest, tests/test_post.py (wrong-load and cut-record cases)
+     - Passes in CI.
+   * - L7
+     - moderate
+     - Tests blind to a high-side error, load_reg's sign and iq's sign.
+     - Records with a high-side worst and a rising VOUT; iq refuses a current
+       of zero or below.
+     - pytest, tests/test_post.py
+     - Passes in CI.
+   * - L8
+     - moderate
+     - No loop point at the mode change.
+     - Loop points at 0.4, 0.6 and 0.8 mA.
+     - loop bench; row mode_change_margin
+     - Met. At least 60.0 / 59.6 / 59.8 / 63.5 deg.
+   * - L9
+     - moderate
+     - Rm of two 2-square rppd, set by its contacts.
+     - Rm is one rppd of 4.5 squares (1.17 kOhm of body, 35 Ohm in its
+       heads).
+     - loop rows on the extracted core
+     - Met (phase_margin and cc_loop_margin above).
+   * - L10
+     - minor
+     - BGOOD stayed high through a 0.3 us EN-low pulse.
+     - BGOOD's delay capacitor is emptied at once when ENH falls (failures
+       item 29).
+     - bias_start bench, bgood_lag_ns; row bgood_lag
+     - Met. 38.2 / 54.8 / 68.8 / 31.1 ns after ENH.
+   * - R1
+     - serious
+     - step0 settling 1.99 us at ss_cold with the passives' bcs models.
+     - As L1.
+     - step0 bench
+     - Open, as L1.
+   * - R2
+     - serious
+     - A supply dip to 0.7-1.1 V with 100 ns edges peaked at 1.31-1.39 V.
+     - A supply monitor in ldo_ss empties BGOOD while VDD is below about
+       1.33 V, so the soft start runs again (failures item 31).
+     - dip bench at 0 and 20 mA; row dip_peak
+     - Met. Peak equal to the settled output, at most 1.2073 V.
+   * - R3
+     - moderate
+     - The crossings record predated the extracted core and the newer
+       benches.
+     - sweeps/crossings.toml now runs the extracted core with the step0,
+       brownout and dip benches.
+     - ``make crossings`` (outside CI)
+     - See sweeps/crossings.txt and its date.
+   * - R4
+     - minor
+     - VREFF kicks and clamp leakage at 105 C were not simulated on their
+       own.
+     - None. They are seen only through the rows at ss_hot and ff_hot.
+     - none
+     - Not run on their own.
+   * - R5
+     - minor
+     - The documents lagged the circuit.
+     - README, this table and doc/failures.md brought up to date.
+     - none
+     - Done with this run.
 
-What the design does: the core has its own pin VOUTC for Cc's outer plate,
-joined to VOUT at the top level through the sense wire that also feeds the
-divider (``ldo_open`` in ip/ldo.spice brings both wires out). The loop bench
-breaks each wire in turn with Middlebrook's double injection and prints
-pm1_deg, pm2_deg and pm_deg, the lower of the two, which the locked row
-phase_margin judges. The project row cc_loop_margin keeps pm2_deg in the
-table on its own at every load and corner. The cascode current was raised
-to 12.5 uA and Cm-Rm set to 5.4 pF and 1.2 kOhm so that this loop has its
-margin (docs/failures.md, item 6).
+Where the circuit departs from the plan's budgets
+-------------------------------------------------
 
-2. Soft start did not act on a supply ramp with EN already high
-----------------------------------------------------------------
-
-With VREF and EN present while VDD is 0, a soft-start switch driven only by
-ENH has no gate drive: VREF charges the filter capacitor through its
-resistor, and when VDD rises ENH rises with it, so nothing empties the
-capacitor and the error amplifier starts from its full reference.
-
-What was run: a scratch copy of the core whose discharge NAND had its BGOOD
-input tied high (discharge on ENH alone, as planned), startup bench at all
-four corners: the filter started full, as the case says, but the output did
-not overshoot (highest VOUT 1.211-1.215 V), because V1 and G1 are held at
-VDD until the bias reports BGOOD, so nothing winds up before the error
-amplifier has its supply. The mechanism held; the overshoot it predicted did
-not appear in this design at the required 10 us ramp.
-
-What the design does: the discharge switch is driven by NAND(ENH, BGOOD)
-from VDD, so it conducts from about 0.8 V of supply and keeps the filter
-empty until the bias runs and BGOOD's delay has passed, which is long enough
-to empty 4 pF. The error amplifier's reference then starts from 0 V after
-every supply ramp as well as after every enable. The filter's time constant
-was cut from 2 us to 1 us so that start-up still settles within 20 us at
-ss_cold, where the bias starts only at about 1.36 V of supply
-(docs/failures.md, item 12).
+- The error amplifier runs 1.4 uA per input device (gm1 about 30 uS against
+  the plan's 150 uS) with 15 uA fold sinks, 13.5 uA cascodes and an adaptive
+  tail (a 1/100 replica of MP2), so the cascode pole gm15/Cc stays well
+  above the fast Cc loop's crossover.
+- Compensation is Cc 3 pF, Cq 0.1 pF and Cm 5.4 pF with Rm about 1.2 kOhm,
+  the values that gave the Cc break its margin with the step in its limits
+  (failures items 6 and 7).
+- The core has no VBPC line (its top mirror is not cascoded, so V1 reaches
+  VDD), a BGOOD line from the bias for the pull-ups, and Cc's plate on its
+  own pin VOUTC.
+- The soft start is 250 kOhm and 4 pF (tau 1 us) with dropout and
+  saturation clamps and the supply monitor, in a schematic cell of its own
+  (ldo_ss).
+- Quiescent current is 53.93 uA at tt against the plan's 47 uA target and
+  50 uA design cap (limit 60 uA). The error amplifier's sinks, cascodes and
+  sink diode take 34 uA against its 20 uA budget.

@@ -1,9 +1,10 @@
-"""Datasheet plots of the Suivo LDO from schematic runs at the typical corner.
+"""Datasheet plots of the Suivo LDO from runs at the typical corner.
 
 Reads the records that `signoff sim signoff/ldo.toml BENCH --corner tt` leaves
 under build/signoff/ldo.sim.BENCH/spec/BENCH/ (make plots runs those benches
 first) and writes small PNGs to doc/img/. Each plot's title names the bench
-and says schematic. Generated files: doc/img/*.png, by this script.
+and says what was simulated (the extracted core, the other cells as
+schematics). Generated files: doc/img/*.png, by this script.
 
     python3 doc/plots.py
 """
@@ -21,7 +22,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
-OUT = ROOT / "docs" / "img"
+OUT = ROOT / "doc" / "img"
 
 
 def table(path: Path) -> dict[str, np.ndarray]:
@@ -63,7 +64,7 @@ def step_plot() -> None:
     b.legend(fontsize=7)
     b.grid(alpha=0.3)
     a.set_xlim(18, 34)
-    a.set_title("Load step 0.1-20-0.1 mA, 1 us edges (step bench, tt, schematic)", fontsize=9)
+    a.set_title("Load step 0.1-20-0.1 mA, 1 us edges (step bench, tt, extracted core)", fontsize=9)
     save(fig, "step_tt.png")
 
 
@@ -89,7 +90,7 @@ def loop_plot() -> None:
     a.grid(alpha=0.3)
     b.grid(alpha=0.3)
     a.set_title("Loop gain at the VFB gate (break 1) and the Cc/divider wire (break 2)\n"
-                "(loop bench, tt, schematic)", fontsize=9)
+                "(loop bench, tt, extracted core)", fontsize=9)
     save(fig, "loop_tt.png")
 
 
@@ -102,7 +103,7 @@ def psrr_plot() -> None:
     a.set_xlabel("frequency (Hz)")
     a.set_ylabel("PSRR (dB)")
     a.grid(alpha=0.3)
-    a.set_title("Supply rejection at 20 mA (psrr bench, tt, schematic)", fontsize=9)
+    a.set_title("Supply rejection at 20 mA (psrr bench, tt, extracted core)", fontsize=9)
     save(fig, "psrr_tt.png")
 
 
@@ -116,7 +117,7 @@ def startup_plot() -> None:
     a.set_ylabel("V")
     a.legend(fontsize=7)
     a.grid(alpha=0.3)
-    a.set_title("Start-up on a 10 us supply ramp, no load (startup bench, tt, schematic)", fontsize=9)
+    a.set_title("Start-up on a 10 us supply ramp, no load (startup bench, tt, extracted core)", fontsize=9)
     save(fig, "startup_tt.png")
 
 

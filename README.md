@@ -14,8 +14,10 @@ across the feedforward path and a series Cm-Rm from the pass gate to the
 output.
 
 Every block is a hand-written ngspice subcircuit in ip/, all MOS sg13_hv,
-resistors and capacitors the kit's. Nothing is drawn yet: every figure below
-is from the schematic.
+resistors and capacitors the kit's. The core (error amplifier, push-pull
+stage, MP2 and the compensation) is drawn (layout/ldo_core.py), and every
+row is signed off with its extracted layout; the other cells are
+schematics.
 
 ## Block diagram
 
@@ -25,13 +27,13 @@ is from the schematic.
    EN --> ldo_bias ---- VBP VBN VBNC, ENH, BGOOD ----+
           (beta multiplier, start-up,                |
            EN level shifter, bias good)              v
-                                      +------------- ldo_core --------------+
-   VREF --> 250k/4p soft start -----> | ldo_ea: PMOS-input folded cascode   |
-   (0.4 V)  (held empty while ENH     |   V1 ---> MP2 (aux. pass) ---+      |
-             or BGOOD is low)         |   V1 ---> ldo_pushpull       |      |
-                                      |   (M18 replica, M20/M21 with |      |
-                                      |    cascode, M19 feedforward) |      |
-                                      |        |                     |      |
+              ^ UV                    +------------- ldo_core --------------+
+   VREF --> ldo_ss ----- VREFF -----> | ldo_ea: PMOS-input folded cascode   |
+   (0.4 V)  250k/4p soft start        |   V1 ---> MP2 (aux. pass) ---+      |
+            (empty while ENH or       |   V1 ---> ldo_pushpull       |      |
+             BGOOD is low), dropout   |   (M18 replica, M20/M21 with |      |
+             and saturation clamps,   |    cascode, M19 feedforward) |      |
+             supply monitor (UV)      |        |                     |      |
                                       |  Cc: VOUTC -> cascode source  |      |
                                       |  Cq: VM - G1   Cm-Rm: G1-VOUT |      |
                                       +--------|---------------------|------+
@@ -42,97 +44,126 @@ is from the schematic.
    VOUT <--------------------------------------+---------------------+
      |            |                    |
    ldo_cout     ldo_div (3 x rhigh,   sense wire -> Cc (VOUTC)
-   100 pF       105 kOhm) -> VFB ----> ldo_ea
+   100 pF       110 kOhm) -> VFB ----> ldo_ea
 ```
-
 ip/ldo.spice is the top level `ldo VDD VSS VREF EN VOUT`; `ldo_open` beside
 it brings out the two feedback wires (VOUT to the divider and Cc; the divider
 to the VFB gate) so that the loop bench can break each.
 
+BGOOD is low while EN is low, while the reference is off and while the
+supply monitor reads VDD below about 1.33 V. V1 and G1 are then held at VDD
+and the soft start is emptied, so every power-up, enable and fast supply dip
+starts the loop from 0 V of reference.
+
 ## Results
 
-All figures: schematic (every block as transistors, ngspice 45, the kit's
-models), from one `signoff run signoff/ldo.toml` of the whole configuration
-on 2026-12-24 with the circuit of commit 2d5f76e (the cells have not changed
-since). That run ended SIGNOFF FAIL only on a pending row that had come to
-pass, since removed; CI's run of commit ab0a8fa, same cells, ended SIGNOFF
-OPEN (what is open is in signoff/pending). The worst
-figure is over the four locked corners: tt (1.8 V, 27 C), ss_cold (1.6 V,
--40 C), ss_hot (1.6 V, 105 C), ff_hot (2.0 V, 105 C). Nothing is extracted
-from a layout yet.
+Two runs on 2026-12-24, both with the circuit of commit b87f1b2, at the four
+locked corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C), ss_hot (1.6 V,
+105 C) and ff_hot (2.0 V, 105 C).
 
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| regulates_tt, regulates: VOUT at 10 mA | 1.164-1.236 V | 1.2003 V | 1.2002-1.2005 V (all four) | met |
-| vout_accuracy: 0-20 mA, 1.6 and 2.0 V | <= 3% | 0.54% | 0.74% (ss_cold) | met |
-| vout_accuracy_mismatch: 30 samples, -40 and 105 C | <= 3% | | 1.87% (tt, -40 C) | met |
-| phase_margin: lower of two breaks, 0-20 mA (9 loads) | >= 45 deg | 52.8 deg (0 A) | 49.6 deg (ss_cold, 0 A) | met |
-| cc_loop_margin (project): break in the Cc/divider wire | >= 45 deg | 52.8 deg | 49.6 deg (ss_cold, 0 A) | met |
-| undershoot: 0.1-20-0.1 mA, 1 us edges | <= 200 mV | 138 mV | 177 mV (ss_cold) | met |
-| overshoot | <= 200 mV | 77 mV | 109 mV (ss_hot) | met |
-| settling: 1% after either edge | <= 1.5 us | 1.37 us | 1.47 us (ss_cold) | met |
-| psrr_10k: 20 mA | >= 40 dB | 73.7 dB | 68.5 dB (ss_hot) | met |
-| startup_settle: 10 us supply ramp | <= 20 us | 12.9 us | 17.6 us (ss_cold) | met |
-| startup_peak | <= 1.32 V | 1.203 V | 1.207 V (ff_hot) | met |
-| enable_peak (project): EN at 0 and 20 mA, EN toggled | <= 1.32 V | 1.203 V | 1.207 V (ff_hot) | met |
-| iq: no load, tt only | <= 60 uA | 52.4 uA | | met |
-| bias_start: reference branch | >= 0.5 uA | 0.93 uA | 0.67 uA (ss_cold) | met |
-| model_undershoot | <= 20 mV | | | pending: no model yet |
-| load_reg (stretch) | <= 0.2 mV/mA | 0.136 | 0.313 (ff_hot) | missed, listed |
-| psrr_1m (stretch) | >= 20 dB | 18.4 dB | 14.1 dB (ss_hot) | missed, listed |
+- Extracted core: `signoff run signoff/ldo.toml`, the whole configuration
+  (SIGNOFF OPEN, all that failed is in signoff/pending). ldo_core is its
+  extracted layout (capacitance only), every other cell its schematic.
+- Schematic: `signoff sim signoff/ldo.toml BENCHES --schematic --samples 0`,
+  every cell its schematic, no mismatch samples. The loop and psrr benches
+  did not run there, because their nodesets name the extracted core's nets.
 
-Review figures of the same run (docs/review.md): crossover 0.43-1.47 MHz;
-MP2 at no load 7.5-17.5 uA; G1 at 1.6 V and 20 mA at least 0.436 V; G1's
-ripple over VDD's at 10 kHz 1.02-1.18; MP1's dead zone 110-149 ns with MP2
-peaking at 1.9-2.6 mA; brown-out 1.6-1.2-1.6 V peak equal to the settled
-output (1.202-1.207 V). The crossings of the ranges outside the locked
-corners (`make crossings`, sweeps/crossings.txt) met every limit above;
-their closest is an overshoot of 193 mV with slow transistors and
-low-value passives at -40 C.
+Worst figures are over the four corners (and loads, supplies or samples
+where the row has them).
 
-Datasheet curves at tt (schematic, `make plots`):
+| Row | Limit | Schematic, worst | Extracted core, tt | Extracted core, worst | Status |
+|---|---|---|---|---|---|
+| regulates: VOUT at 10 mA | 1.164-1.236 V | 1.2000-1.2003 V | 1.2002 V | 1.2000-1.2003 V | met |
+| vout_accuracy: 0-20 mA, 1.6 and 2.0 V | <= 3% | 0.74% (ss_cold) | 0.41% | 0.60% (ss_cold) | met |
+| vout_accuracy_mismatch: 30 samples, -40 and 105 C | <= 3% | not run | | 1.51% (tt, -40 C) | met |
+| phase_margin: lower of two breaks, 9 loads 0-20 mA | >= 45 deg | not run | 58.7 deg | 56.1 deg (ss_cold, 0 A) | met |
+| undershoot: 0.1-20-0.1 mA, 1 us edges | <= 200 mV | 176.5 mV (ss_cold) | 122.8 mV | 157.6 mV (ss_cold) | met |
+| overshoot | <= 200 mV | 107.9 mV (ss_hot) | 53.5 mV | 92.3 mV (ss_hot) | met |
+| settling: 1% after either edge | <= 1.5 us | 1.470 us (ss_cold) | 1.384 us | 1.478 us (ss_cold) | met |
+| psrr_10k: 20 mA | >= 40 dB | not run | 76.8 dB | 51.7 dB (ss_hot) | met |
+| startup_settle: 10 us supply ramp | <= 20 us | 18.47 us (ss_cold) | 14.12 us | 18.47 us (ss_cold) | met |
+| startup_peak | <= 1.32 V | 1.2072 V (ff_hot) | 1.2031 V | 1.2072 V (ff_hot) | met |
+| iq: no load, tt only | <= 60 uA | 53.93 uA | 53.93 uA | | met |
+| bias_start: reference branch | >= 0.5 uA | 0.67 uA (ss_cold) | 0.93 uA | 0.67 uA (ss_cold) | met |
+| model_undershoot | <= 20 mV | | | | pending, no model yet |
+| load_reg (stretch) | <= 0.2 mV/mA | 0.319 (ff_hot) | 0.139 | 0.322 (ff_hot) | missed, listed |
+| psrr_1m (stretch) | >= 20 dB | not run | 18.5 dB | 14.4 dB (ss_hot) | missed, listed |
+| enable_peak (project): EN at 0 and 20 mA, EN toggled | <= 1.32 V | 1.2072 V (ff_hot) | 1.2032 V | 1.2074 V (ff_hot) | met |
+| brownout_peak (project): 1.6-1.2-1.6 V at 0 and 20 mA | <= 1.32 V | 1.2073 V (ff_hot) | 1.2031 V | 1.2073 V (ff_hot) | met |
+| dip_peak (project): 1.6 V to 0.7/0.9/1.1 V, 100 ns edges | <= 1.32 V | 1.2073 V (ff_hot) | 1.2031 V | 1.2073 V (ff_hot) | met |
+| bgood_lag (project): BGOOD's fall after ENH's | <= 100 ns | 68.8 ns (ss_hot) | 38.2 ns | 68.8 ns (ss_hot) | met |
+| vref_off (project): VREF pin's current, EN low | <= 0.05 uA | 9.3e-5 uA (ss_cold) | 6e-8 uA | 9.3e-5 uA (ss_cold) | met |
+| cc_loop_margin (project): break in the Cc/divider wire | >= 45 deg | not run | 58.7 deg | 56.1 deg (ss_cold, 0 A) | met |
+| mode_change_margin (project): 0.4, 0.6, 0.8 mA | >= 45 deg | not run | 60.0 deg | 59.6 deg (ss_cold, 0.8 mA) | met |
+| undershoot_0a (project): 0-20-0 mA | <= 200 mV | 247.6 mV (ss_cold) | 150.3 mV | 211.2 mV (ss_cold) | missed, listed |
+| overshoot_0a (project) | <= 200 mV | 114.4 mV (ff_hot) | 79.6 mV | 106.4 mV (ff_hot) | met |
+| settling_0a (project) | <= 1.5 us | 2.812 us (ss_cold) | 1.740 us | 2.632 us (ss_cold) | missed, listed |
 
-![Load step](docs/img/step_tt.png)
-![Loop gain](docs/img/loop_tt.png)
-![Supply rejection](docs/img/psrr_tt.png)
-![Start-up](docs/img/startup_tt.png)
+A step from exactly 0 A is the one open design item. Four mends were tried
+and dropped (doc/failures.md, item 30), and the rows stand in
+signoff/pending with these figures. signoff/ldo_core.toml judges the core
+alone (DRC with the kit's deck, LVS, extraction, and VOUT at 10 mA with the
+extracted core and its next stage, 1.2002-1.2005 V): SIGNOFF PASS on
+2026-12-24 at commit b87f1b2.
+
+The figures of the design review's cases (crossover, MP2's floor current,
+G1's range and ripple, MP1's dead zone) are in doc/design_review.rst,
+from the same extracted run. The crossings of the ranges outside the
+locked corners are recorded in sweeps/crossings.txt (`make crossings`).
+
+Datasheet curves at tt (extracted core, `make plots`):
+
+![Load step](doc/img/step_tt.png)
+![Loop gain](doc/img/loop_tt.png)
+![Supply rejection](doc/img/psrr_tt.png)
+![Start-up](doc/img/startup_tt.png)
+
+The drawn core, 233.6 x 111.7 um (`make layout`, notes in
+doc/ldo_core_layout.md):
+
+![ldo_core layout](doc/img/ldo_core.png)
 
 ## Set-up
 
-On a fresh machine with the tools of this workplace (ngspice 45, the IHP
-SG13G2 kit under $PDK_ROOT, and `signoff` on PATH), two commands do all:
+On a fresh machine with the tools of this workplace (ngspice 45, KLayout, the
+IHP SG13G2 kit under $PDK_ROOT, and `signoff` on PATH), two commands do all:
 
-    make          # the main job: the whole regulator at typical, 10 mA (main bench)
-    make check    # the tests: pytest of the measurement package, then signoff run, whole
+    make          # the main job: the core drawn, then the whole regulator at typical, 10 mA (main bench)
+    make check    # the tests: pytest, the core drawn from source, then signoff run of ldo_core.toml and ldo.toml
 
-Both install the Python packages they use (numpy, scipy, pytest) first.
-`bash .ci/run` is what CI runs: the same `make check`, with an empty HOME.
+Both install the Python packages they use (numpy, scipy, pytest) first, and
+both build build/gds/ldo_core.gds from layout/ldo_core.py before any
+simulation. `bash .ci/run` is what CI runs: it installs ngspice, KLayout and
+make where they are missing, then runs `make check` with an empty HOME.
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool and a tool that the project needs;
-the project configures it (signoff/ldo.toml, which includes the locked
-limits signoff/ldo.limits.toml) and never changes it. Its last line is the
+the project configures it and never changes it. signoff/ldo.toml judges the
+regulator (it includes the locked limits signoff/ldo.limits.toml) and
+signoff/ldo_core.toml the drawn core alone. The last line of each run is the
 verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all
 that failed is listed in signoff/pending, the one list of what is not met or
 not built yet; CI prints it.
 
 ## Layout of the repository
 
-- ip/: the cells, one block a file (ldo_bias, ldo_core with ldo_ea and
-  ldo_pushpull, ldo_pass, ldo_div, ldo_cout) and the top level ldo.
-- benches/: plain ngspice decks, one a bench (main, dc, loop, step, psrr,
-  startup, enable, iq, bias_start).
-- suivo/: the measurement package; `python3 -m suivo.post BENCH` reads what a
+- ip/: the cells, one block a file (ldo_bias, ldo_ss, ldo_core with ldo_ea
+  and ldo_pushpull, ldo_pass, ldo_div, ldo_cout) and the top level ldo.
+- benches/: plain ngspice decks, one a bench (main, dc, loop, step, step0,
+  psrr, startup, enable, brownout, dip, iq, bias_start, and core for the
+  core alone). common.inc holds the transistor sink and the off-state
+  nodesets. dip.sp is typed out by dip_deck.py.
+- suivo/: the measurement package. `python3 -m suivo.post BENCH` reads what a
   deck wrote and prints its figures, and prints nothing and fails on missing,
-  garbled or dead-regulator data. tests/ holds its pytest tests and
-  tests/cases/ the records that the project wrote for them.
-- signoff/: the configuration, the locked limits' copy and the pending list;
-  tests/faults/ the planted faults.
-- layout/: ldo_core.py draws the core (`make layout`); its checks are in
-  signoff/ldo_core.toml and its notes in doc/ldo_core_layout.md.
+  garbled or dead-regulator data, or on a record at the wrong load. tests/
+  holds its pytest tests and tests/cases/ the records that the project
+  wrote for them.
+- signoff/: both configurations, the locked limits' copy and the pending
+  list. tests/faults/ holds the planted faults.
+- layout/: ldo_core.py draws the core (`make layout`).
 - sweeps/: runs outside CI (`make crossings`) and their records.
-- docs/: review.md (the review's findings F1-F8 and the runs that answer
-  them), failures.md (each design failure, its cause and fix), plots.py and
-  img/ (the datasheet's plots, `make plots`); doc/design_review.rst (cases of
-  the second review that held).
+- doc/: design_review.rst (the review's cases, each with its run and
+  result), failures.md (each design failure, its cause and fix),
+  ldo_core_layout.md (the floorplan and the layout's checks), plots.py and
+  img/ (the datasheet's plots, `make plots`, and the layout's picture).

@@ -40,7 +40,8 @@ regulator.
 ## Results
 
 From `signoff run signoff/ldo_core.toml` (SIGNOFF PASS in 11-15 s) on the layout
-of commit e1be5d0. The row uses Magic's extraction of the drawn core
+of commit e1be5d0, which has not changed since; a run at commit b87f1b2 on
+2026-12-24 gave the same VOUT figures. The row uses Magic's extraction of the drawn core
 (capacitance only) driving the schematic pass array, divider and 100 pF, with
 ideal bias units and a 120 Ohm load (benches/core.sp).
 
@@ -74,6 +75,6 @@ drawn.
 ## Not covered
 
 - The rest of the regulator (bias, soft start, pass array, divider, output
-  capacitor) is not drawn yet, so the core row stands in for the
-  regulator's own rows on a layout.
+  capacitor) is not drawn. signoff/ldo.toml simulates every row of the
+  regulator with this core extracted and the other cells as schematics.
 - Wire resistance is not extracted (parasitics "c").
