@@ -247,6 +247,73 @@ that lift.
     signoff/pending. The class-AB boost of the plan's finding F5 (a G1
     pull-down driven by VOUT's slope) is the next candidate.
 
+32. **A class-AB boost beside the core did not bring settling_0a under
+    1.5 us.** We tried the boost of finding F5 as a cell of its own in
+    ldo_open, on VOUT, G1 and the bias lines only, with no change to the
+    drawn core. Every figure below is a design run of the step0 bench on
+    the extracted core: a copy of the deck and cells that `signoff sim
+    signoff/ldo.toml step0 --corner ss_cold` (or `--corner tt`) writes
+    under build/signoff/, with the boost included and instanced in
+    ldo_open, run by `ngspice -b` and read by `python3 -m suivo.post step0
+    --dir` on the copy. Without the boost the same runs give 211.2 mV and
+    0.39 / 2.63 us at ss_cold, 150.3 mV and 0.51 / 1.74 us at tt
+    (undershoot, then settling after the rising and the falling edge).
+
+    | Run | Boost | Undershoot | Settling, falling edge |
+    |---|---|---|---|
+    | 1 | common-gate NMOS (gate VBNC) fed by 1 pF from VOUT, x100 onto G1; common-gate PMOS fed by 5 pF, x50 onto VOUT | 196.2 mV | 2.61 us |
+    | 2 | gate-coupled sense devices biased from replica diodes through 1 MOhm | 216.2 mV | 1.65 us |
+    | 3 | as run 1 with 2 pF and a common gate of 8u/1u on the G1 side; 2 pF and three mirrors (x400) on the VOUT side | 211.1 mV | 2.28 us |
+    | 4 | as run 1, common gate 8u/1u, threshold 1/8 unit, x300 onto G1; rise side of run 2 with its ratio fixed | 161.3 mV | 2.31 us |
+    | 5 | run 4's G1 side, plus 1 pF from G1 into an NMOS diode (2 MOhm to VSS), x50 onto VOUT | 160.7 mV | 1.67 us |
+    | 6 | as run 5 with 1.5 pF and x100 | 160.9 mV | 1.67 us |
+    | 7 | as run 6, the diode's 2 MOhm to VSS replaced by a two-unit VBN sink | 166.2 mV | 2.59 us |
+    | 8 | run 4's G1 side, plus 1 pF from G1 into a common-gate PMOS, x50 onto VOUT | 159.6 mV | 1.83 us |
+    | 9 | as run 8 with a one-unit threshold, 1.5 pF and x100 | 159.5 mV | 2.52 us |
+    | 10 | run 6 with run 4's VOUT rise detector added | 161.7 mV | 1.65 us |
+
+    At tt, runs 6 and 10 gave 164.6 and 165.2 mV, 1.60 and 1.59 us: the
+    undershoot grew by 14 mV against the core alone, which we did not
+    analyse. Rows and causes:
+    - The G1 pull-down (runs 4-10) meets undershoot_0a at ss_cold. VOUT's
+      first 100 mV fall within 25 ns of the edge, so 1 pF into a common
+      gate on a 0.07 uA trickle gives only a few uA: the detector needs
+      gain (a PMOS diode and x10, an NMOS diode and x30) and a threshold
+      current, so that it draws only its trickle at rest. MP1's dead zone
+      fell from 164 to 124 ns and MP2's peak from 2.96 to 2.44 mA.
+    - Gate-coupled sense devices (run 2) recover from a move in their off
+      direction only at their bias current. The start-up's 1.2 V step
+      left the fall side unarmed for tens of us, and a mis-set ratio kept
+      the rise side on at 20 uA.
+    - The falling edge is set by the error amplifier, which needs about
+      1 us to take V1 from 0.71 to 0.92 V, while MP2 delivers its excess.
+      A pull-down driven by VOUT's or G1's slope only moves that excess.
+      The loop answers it through Cc by holding V1 down, and when the
+      pull-down stops, MP2 lifts VOUT again (run 9: held at 1.215 V, then
+      1.243 V at 31.6 us). A level detector on VOUT against a slow
+      reference (runs 4 and 10) fires only about 50 mV up, too late. A
+      sub-uA detector has little gain within 10-20 mV (one decade per
+      60-80 mV in weak inversion).
+
+    The closest, run 10, added 0.15 uA at rest at ss_cold (run 6 0.06 uA).
+    It had three parts:
+    - G1 pull-down: 1 pF cmim from VOUT onto S1, a 0.5u/10u VBN trickle
+      and a 0.5u/2u diode clamp on S1, common gate 8u/1u on VBNC into D1,
+      a 0.5u/4u VBP threshold on D1 and two 0.5u/0.45u PMOS on ENH and
+      BGOOD holding D1 at VDD, a 2u/0.5u PMOS diode mirrored by 20u/0.5u
+      into a 2u/0.5u NMOS diode, and 60u/0.5u from G1 to VSS.
+    - G1 rise: 1.5 pF cmim from G1 onto a 1u/0.5u NMOS diode, restored by
+      2 MOhm of rhigh to VSS, mirrored by 100u/0.5u from VOUT to VSS.
+    - VOUT rise: 1 pF cmim onto an NMOS sense gate (2u/1u, biased from a
+      1u/1u diode on a 25 nA VBP copy through 1 MOhm), a 0.5u/4u VBP
+      threshold, x10 PMOS and x40 NMOS mirrors onto VOUT.
+
+    None went into ip/, and the step, loop, psrr, iq, start-up, enable,
+    brown-out and dip benches were not run with any of them. What remains
+    is a shunt path with gain near 10 mV (a small loop that sinks from
+    VOUT while it is above a held copy of itself), or a faster V1 rise at
+    zero load inside the core, which means redrawing it.
+
 ## Fast supply dips (ldo_bias, ldo_ss)
 
 31. **Overshoot after a fast supply dip, 1.370 V at tt** (dip bench, fresh
