@@ -86,6 +86,8 @@ IB2  0 VSNS dc 0 ac 0
 .nodeset v(xdut.xbias.b)={vdd}
 .nodeset v(xdut.xbias.bn)=0
 .nodeset v(xdut.xss.ssd)=0
+.nodeset v(xdut.xss.u)={vdd}
+.nodeset v(xdut.uv)=0
 .nodeset v(xdut.vreff)=0.4
 .nodeset v(xdut.xcore.vcb)=0.27
 .nodeset v(xdut.xcore.xea_fa)=0.27

@@ -53,6 +53,8 @@ Xdut VDD 0 VREF EN VOUT ldo
 .nodeset v(xdut.xl.xbias.b)={vdd}
 .nodeset v(xdut.xl.xbias.bn)=0
 .nodeset v(xdut.xl.xss.ssd)=0
+.nodeset v(xdut.xl.xss.u)={vdd}
+.nodeset v(xdut.xl.uv)=0
 .nodeset v(xdut.xl.vreff)=0.4
 .nodeset v(xdut.xl.xcore.vcb)=0.27
 .nodeset v(xdut.xl.xcore.xea_fa)=0.27

@@ -56,8 +56,8 @@ ss_hot / ff_hot.
    * - F5
      - serious
      - MP1's turn-on from cut-off was not budgeted.
-     - None in the circuit yet. MP2 carries 2.2-2.7 mA while G1 crosses MP1's
-       dead zone. A class-AB boost is the candidate (see L1).
+     - None in the circuit. MP2 carries 2.2-2.7 mA while G1 crosses MP1's
+       dead zone. A class-AB boost cell was tried and dropped (see L1).
      - step bench, t_dz_ns and i_mp2_peak_ma; row undershoot
      - Rows met (undershoot 122.8 / 157.6 / 135.9 / 146.9 mV). Dead zone
        125 / 148 / 147 / 109 ns, over the plan's 100 ns.
@@ -103,8 +103,9 @@ ss_hot / ff_hot.
      - serious
      - Step from and back to exactly 0 A: 249 mV and 2.98 us at ss_cold on
        the first build.
-     - Four mends tried and dropped (failures item 30). Next candidate is the
-       class-AB boost of F5.
+     - Four mends and a class-AB boost cell (F5) tried and dropped
+       (failures items 30 and 32). The boost met the undershoot at ss_cold
+       but not the settling (1.65 us).
      - step0 bench; rows undershoot_0a, overshoot_0a, settling_0a
      - Open. Undershoot 150.3 / 211.2 / 161.1 / 176.3 mV, settling 1.74 /
        2.63 / 1.92 / 1.64 us, overshoot met.

@@ -99,9 +99,9 @@ where the row has them).
 | overshoot_0a (project) | <= 200 mV | 114.4 mV (ff_hot) | 79.6 mV | 106.4 mV (ff_hot) | met |
 | settling_0a (project) | <= 1.5 us | 2.812 us (ss_cold) | 1.740 us | 2.632 us (ss_cold) | missed, listed |
 
-A step from exactly 0 A is the one open design item. Four mends were tried
-and dropped (doc/failures.md, item 30), and the rows stand in
-signoff/pending with these figures. signoff/ldo_core.toml judges the core
+A step from exactly 0 A is the one open design item. Four mends and a
+class-AB boost cell were tried and dropped (doc/failures.md, items 30 and
+32), and the rows stand in signoff/pending with these figures. signoff/ldo_core.toml judges the core
 alone (DRC with the kit's deck, LVS, extraction, and VOUT at 10 mA with the
 extracted core and its next stage, 1.2002-1.2005 V): SIGNOFF PASS on
 2026-12-24 at commit b87f1b2.

@@ -131,6 +131,15 @@ in signoff/pending.
     completed (`signoff sim signoff/ldo.toml enable --corner ff_hot`).
     Method trap, a 2 ns maximum step and gmin 1e-11 had not helped.
 
+33. **Loop bench's operating point failed at two crossing corners**
+    (`make crossings`, extracted core: ff, 2.0 V, -40 C at 0 A and sf,
+    1.6 V, -40 C at 0.3 mA; "Transient op failed, timestep too small",
+    every node NaN). The supply monitor's nodes U and UV had no nodeset.
+    Fix: nodesets U = VDD and UV = 0 in the loop and psrr benches. Both
+    points then converged (the run folders' decks with the two lines added,
+    rerun by ngspice, 59.6 and 73.9 deg), and `signoff sim signoff/ldo.toml
+    loop psrr --corner ss_cold` gave the same figures as before.
+
 ## Offset under mismatch (ldo_ea, ldo_div)
 
 19. **Output error with mismatch over 3%** (row vout_accuracy_mismatch, dc
