@@ -16,7 +16,7 @@ output.
 Every block is a hand-written ngspice subcircuit in ip/, all MOS sg13_hv,
 resistors and capacitors the kit's. The core (error amplifier, push-pull
 stage, MP2 and the compensation) is drawn (layout/ldo_core.py), and every
-row is signed off with its extracted layout; the other cells are
+row is simulated with its extracted layout; the other cells are
 schematics.
 
 ## Block diagram
