@@ -191,8 +191,10 @@ ss_hot / ff_hot.
        benches.
      - sweeps/crossings.toml now runs the extracted core with the step0,
        brownout and dip benches.
-     - ``make crossings`` (outside CI)
-     - See sweeps/crossings.txt and its date.
+     - ``make crossings`` (outside CI), 2026-12-24, commit 2b0d967
+     - Rerun on the extracted core. Every figure within the locked limits
+       except step0's settling (1.64-2.61 us, as L1). Phase margin at least
+       56.1 deg over 63 points, start-up at most 16.6 us.
    * - R4
      - minor
      - VREFF kicks and clamp leakage at 105 C were not simulated on their

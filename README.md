@@ -109,7 +109,9 @@ extracted core and its next stage, 1.2002-1.2005 V): SIGNOFF PASS on
 The figures of the design review's cases (crossover, MP2's floor current,
 G1's range and ripple, MP1's dead zone) are in doc/design_review.rst,
 from the same extracted run. The crossings of the ranges outside the
-locked corners are recorded in sweeps/crossings.txt (`make crossings`).
+locked corners are recorded in sweeps/crossings.txt (`make crossings`,
+extracted core, commit 2b0d967). There every figure lies within the locked
+limits except the settling after a step from 0 A (1.64-2.61 us).
 
 Datasheet curves at tt (extracted core, `make plots`):
 
