@@ -21,10 +21,9 @@ XMD4  ND4 BGOOD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * Switch: a few kOhm on, empties 4 pF in about 100 ns.
 XMSS  VREFF SSD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * VREF isolation: the resistor is cut from the pin while the switch above
-* empties the capacitor, so the pin draws no current with EN low (1.6 uA
-* into the grounded 250 kOhm before). The switch sits at the pin's end,
-* where its gate's supply ripple meets the pin's low impedance, not the
-* filter node.
+* empties the capacitor, so the pin draws no current with EN low. The
+* switch sits at the pin's end, where its gate's supply ripple meets the
+* pin's low impedance, not the filter node.
 XMI1  RUN SSD VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMI2  RUN SSD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMSI  VREF RUN RS0 VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; tens of kOhm at 1.2 V of supply, against 250 kOhm that carries no DC
@@ -47,8 +46,6 @@ XMSI  VREF RUN RS0 VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; tens of kOhm at 1.2 V of
 * VLIM and 7 above, so 0.3 is a ratio of like units; 3 MOhm: 0.6 uA at
 * 1.8 V. XMLE cuts it while ENH is low: no current with EN low. The supply
 * monitor below reads VLIM while BGOOD is low, so BGOOD cannot switch it.
-* (An ENH switch once collapsed the time step on an EN edge at ff_hot; the
-* level shifter's XCN1 mended that, doc/failures.md items 17, 18, 31.)
 XRL1  VDD  RL1  VSS rhigh w=0.5u l=100u b=0
 XRL2  RL1  RL2  VSS rhigh w=0.5u l=100u b=0
 XRL3  RL2  RL3  VSS rhigh w=0.5u l=100u b=0
@@ -113,12 +110,10 @@ XMEO  W    YE   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMED  W    W    VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMEK  VREFF W   VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 *
-* Supply monitor (fast supply dips). A dip to 0.7-1.1 V with 100 ns edges
-* left BGOOD high (the bias kept running, or its detector was too slow), so
-* V1 and G1 wound down to VSS and the returning supply lifted the output to
-* 1.31-1.39 V. UV rises while VDD is below about 1.33 V (VLIM = 0.3 VDD
-* below VREF), and the bias then empties BGOOD's delay capacitor: V1 and G1
-* are pulled to VDD, the soft start is emptied and runs again on the return.
+* Supply monitor. UV rises while VDD is below about 1.33 V (VLIM = 0.3 VDD
+* below VREF), and the bias then empties BGOOD's delay capacitor, so a fast
+* supply dip that the bias rides through still pulls V1 and G1 to VDD and
+* reruns the soft start on the return.
 * A PMOS pair as the dropout clamp's (VLIM against the VREF pin) on half a
 * VBP unit; its VREF side pushes into U, a copy of its VLIM side pulls U
 * down. With no tail current (bias stopped, supply too low for the pair)
