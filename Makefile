@@ -9,17 +9,21 @@
 #                        recorded in sweeps/crossings.txt, failures too
 #   make plots           the datasheet's plots (doc/img/*.png) from runs at tt
 #   make layout          the drawn core (build/gds/ldo_core.gds, doc/img/ldo_core.png)
+#   make model           the Verilog-A model, compiled by OpenVAF (build/model/ldo.osdi)
+#   make model-map       the model's load steps between every pair of loads from 0 to 20 mA
+#   make model-burst     the model under a long burst of load steps
+#                        (both outside CI, recorded in sweeps/, after the model bench at every corner)
 #
 # signoff (on PATH) is the project's sign-off; only its last line SIGNOFF PASS
 # is signed off. Python packages: numpy, scipy, pytest (installed by `make deps`),
-# matplotlib for `make plots`.
+# matplotlib for `make plots`. OpenVAF (openvaf on PATH) compiles the model.
 
 PYTHON ?= python3
 CONFIG := signoff/ldo.toml
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: all main deps test check sim plots crossings layout clean
+.PHONY: all main deps test check sim plots crossings layout model model-map model-burst clean
 
 all: main
 
@@ -30,29 +34,34 @@ build/.deps: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 	touch $@
 
-main: deps layout
+main: deps layout model
 	signoff sim $(CONFIG) main --corner tt
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test layout model
 	signoff run signoff/ldo_core.toml
 	signoff run $(CONFIG)
 
-sim: deps layout
+sim: deps layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 LOADS := 0,1e-5,1e-4,3e-4,1e-3,2e-3,5e-3,1e-2,2e-2
 
-crossings: deps layout
+crossings: deps layout model
 	{ echo "# make crossings: signoff sim sweeps/crossings.toml BENCH, extracted core, every crossing corner"; \
 	  for b in bias_start main startup step step0 brownout dip; do signoff sim sweeps/crossings.toml $$b; echo "exit $$?"; done; \
 	  signoff sim sweeps/crossings.toml loop --at iload=$(LOADS); echo "exit $$?"; } 2>&1 | tee sweeps/crossings.txt
 
-plots: deps layout
+plots: deps layout model
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	for b in step loop psrr startup; do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+	for b in step psrr startup; do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+	signoff sim $(CONFIG) loop --corner tt --at iload=0,1e-3,2e-2
+# step0 misses its settling row at tt and iq its 60 uA above 27 C, where the row
+# does not apply, so both exit 1. plots.py stops if a run printed no figure.
+	-signoff sim $(CONFIG) step0 --corner tt
+	-signoff sim $(CONFIG) iq --corner tt --at temp=-40,0,27,70,105
 	$(PYTHON) doc/plots.py
 
 # KLayout keeps its settings under HOME; give it its own under build so that
@@ -62,6 +71,20 @@ layout:
 	HOME=$(CURDIR)/build/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	klayout -zz -r layout/ldo_core.py
+
+model: build/model/ldo.osdi
+
+build/model/ldo.osdi: model/ldo.va
+	mkdir -p build/model
+	openvaf model/ldo.va -o $@
+
+model-map: deps layout model
+	-signoff sim $(CONFIG) model
+	$(PYTHON) -m suivo.modelsweep map | tee sweeps/model_map.txt
+
+model-burst: deps layout model
+	-signoff sim $(CONFIG) model
+	$(PYTHON) -m suivo.modelsweep burst | tee sweeps/model_burst.txt
 
 clean:
 	rm -rf build

@@ -246,9 +246,16 @@ def bench_loop(d: Path) -> list[tuple[str, float]]:
 def bench_step(d: Path, bench: str = "step") -> list[tuple[str, float]]:
     t, vout, iset, isink, iref, i_mp1, i_mp2 = tran(
         d / "step.dat", TSTOP[bench], "vout", "iset", "isink", "iref", "i_mp1", "i_mp2")
+    return step_figures(t, vout, iset, isink, STEP_LOW[bench], iref=iref, i_mp1=i_mp1, i_mp2=i_mp2)
+
+
+def step_figures(t: np.ndarray, vout: np.ndarray, iset: np.ndarray, isink: np.ndarray, low: float,
+                 iref: np.ndarray | None = None, i_mp1: np.ndarray | None = None,
+                 i_mp2: np.ndarray | None = None) -> list[tuple[str, float]]:
+    """The step figures; the model bench's model has no iref, i_mp1 or
+    i_mp2, and then neither the bias check nor t_dz_ns and i_mp2_peak_ma."""
     r, f = m.step_edges(iset)
     t_r, t_f = float(t[r]), float(t[f])
-    low = STEP_LOW[bench]
 
     # load and alive at both levels
     if t_f - US < t_r:
@@ -263,8 +270,9 @@ def bench_step(d: Path, bench: str = "step") -> list[tuple[str, float]]:
     )
     for where, t0, t1, load in windows:
         check_load(where, m.window_mean(t, iset, *held(t, iset, load, t1, US)), load)
-        w = means(t, t0, t1, vout=vout, iref=iref, isink=isink)
-        check_alive(where, vout=w["vout"], iref=w["iref"], isink=w["isink"], iset=load)
+        cols = {"vout": vout, "isink": isink} if iref is None else {"vout": vout, "iref": iref, "isink": isink}
+        w = means(t, t0, t1, **cols)
+        check_alive(where, iset=load, **w)
 
     drops, rises, settles = [], [], []
     for name, t0, t1 in (("rising", t_r, t_f), ("falling", t_f, t_end)):
@@ -277,18 +285,21 @@ def bench_step(d: Path, bench: str = "step") -> list[tuple[str, float]]:
         drops.append(drop)
         rises.append(rise)
         settles.append(settle)
-    try:
-        t_dz = m.first_above(t, i_mp1, 1e-3, t_r, t_f) - t_r
-    except m.Undecidable as err:
-        raise m.Undecidable(f"i_mp1 after the rising edge: {err}") from None
-    return [
+    figures = [
         ("undershoot_mv", max(drops) * 1e3),
         ("overshoot_mv", max(rises) * 1e3),
         ("settle_us", settles[0] / US),
         ("settle_us", settles[1] / US),
-        ("t_dz_ns", t_dz * 1e9),
-        ("i_mp2_peak_ma", float(np.max(i_mp2[t >= t_r])) * 1e3),
     ]
+    if i_mp1 is not None:
+        try:
+            t_dz = m.first_above(t, i_mp1, 1e-3, t_r, t_f) - t_r
+        except m.Undecidable as err:
+            raise m.Undecidable(f"i_mp1 after the rising edge: {err}") from None
+        figures.append(("t_dz_ns", t_dz * 1e9))
+    if i_mp2 is not None:
+        figures.append(("i_mp2_peak_ma", float(np.max(i_mp2[t >= t_r])) * 1e3))
+    return figures
 
 
 def bench_psrr(d: Path) -> list[tuple[str, float]]:
