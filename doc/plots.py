@@ -173,6 +173,33 @@ def iq_plot() -> None:
     save(fig, "iq_tt.png")
 
 
+def model_plot() -> None:
+    folder = RUNS / "ldo.sim.model" / "spec" / "model" / "tt"
+    tr = table(folder / "tr_step.dat")
+    mod = table(folder / "model_step.dat")
+    log = folder / "command.log"
+    if not log.is_file():
+        sys.exit(f"plots: {log} is missing: run make plots")
+    figures = dict(line.split(" = ") for line in log.read_text().splitlines() if " = " in line)
+    if "undershoot_err_mv" not in figures:
+        sys.exit(f"plots: {log} holds no undershoot_err_mv: run make plots")
+    fig, axes = plt.subplots(1, 2, sharey=True, figsize=(6, 2.8))
+    for a, (t0, t1) in zip(axes, ((19.9, 21.0), (30.8, 32.0))):
+        for d, label in ((tr, "transistors"), (mod, "model")):
+            t = d["time"] * 1e6
+            keep = (t >= t0) & (t <= t1)
+            a.plot(t[keep], d["vout"][keep], lw=0.8, label=label)
+        a.set_xlabel("time (us)")
+        a.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[1].legend(fontsize=7)
+    axes[0].text(0.03, 0.05, f"undershoot difference {float(figures['undershoot_err_mv']):.1f} mV",
+                 transform=axes[0].transAxes, fontsize=7)
+    fig.suptitle("Load step 0.1-20-0.1 mA, model against transistors\n"
+                 "(model bench, tt, core extracted, other cells schematic)", fontsize=9)
+    save(fig, "model_step_tt.png")
+
+
 def main() -> int:
     step_plot("step", "0.1", "step_tt.png")
     step_plot("step0", "0", "step0_tt.png")
@@ -180,6 +207,7 @@ def main() -> int:
     psrr_plot()
     startup_plot()
     iq_plot()
+    model_plot()
     return 0
 
 

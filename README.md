@@ -17,7 +17,9 @@ Every block is a hand-written ngspice subcircuit in ip/, all MOS sg13_hv,
 resistors and capacitors the kit's. The core (error amplifier, push-pull
 stage, MP2 and the compensation) is drawn (layout/ldo_core.py), and every
 row is simulated with its extracted layout; the other cells are
-schematics.
+schematics. A Verilog-A model (model/ldo.va) takes its parameters from
+block simulations of the transistors at each corner. doc/datasheet.md is
+the datasheet.
 
 ## Block diagram
 
@@ -57,7 +59,7 @@ starts the loop from 0 V of reference.
 
 ## Results
 
-Two runs on 2026-12-24, both with the circuit of commit b87f1b2, at the four
+Three runs on 2026-12-24, all with the circuit of commit b87f1b2, at the four
 locked corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C), ss_hot (1.6 V,
 105 C) and ff_hot (2.0 V, 105 C).
 
@@ -67,6 +69,8 @@ locked corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C), ss_hot (1.6 V,
 - Schematic: `signoff sim signoff/ldo.toml BENCHES --schematic --samples 0`,
   every cell its schematic, no mismatch samples. The loop and psrr benches
   did not run there, because their nodesets name the extracted core's nets.
+- Model: `signoff sim signoff/ldo.toml model`, the model bench at the four
+  corners with the extracted core. Its rows are marked "model" below.
 
 Worst figures are over the four corners (and loads, supplies or samples
 where the row has them).
@@ -85,7 +89,7 @@ where the row has them).
 | startup_peak | <= 1.32 V | 1.2072 V (ff_hot) | 1.2031 V | 1.2072 V (ff_hot) | met |
 | iq: no load, tt only | <= 60 uA | 53.93 uA | 53.93 uA | | met |
 | bias_start: reference branch | >= 0.5 uA | 0.67 uA (ss_cold) | 0.93 uA | 0.67 uA (ss_cold) | met |
-| model_undershoot | <= 20 mV | | | | pending, no model yet |
+| model_undershoot: model against transistors, 0.1-20-0.1 mA step | <= 20 mV | | 0.3 mV (model) | 16.1 mV (model, ss_cold) | met |
 | load_reg (stretch) | <= 0.2 mV/mA | 0.319 (ff_hot) | 0.139 | 0.322 (ff_hot) | missed, listed |
 | psrr_1m (stretch) | >= 20 dB | not run | 18.5 dB | 14.4 dB (ss_hot) | missed, listed |
 | enable_peak (project): EN at 0 and 20 mA, EN toggled | <= 1.32 V | 1.2072 V (ff_hot) | 1.2032 V | 1.2074 V (ff_hot) | met |
@@ -98,10 +102,16 @@ where the row has them).
 | undershoot_0a (project): 0-20-0 mA | <= 200 mV | 247.6 mV (ss_cold) | 150.3 mV | 211.2 mV (ss_cold) | missed, listed |
 | overshoot_0a (project) | <= 200 mV | 114.4 mV (ff_hot) | 79.6 mV | 106.4 mV (ff_hot) | met |
 | settling_0a (project) | <= 1.5 us | 2.812 us (ss_cold) | 1.740 us | 2.632 us (ss_cold) | missed, listed |
+| model_op (project): V1 and G1 at 0.1 mA, model against transistors | <= 20 mV | | 1.7 mV (model) | 7.2 mV (model, ss_cold) | met |
+| model_pm (project): model, VFB break, 9 loads | >= 45 deg | | 64.8 deg (model) | 61.0 deg (model, ss_cold) | met |
+| model_cc_loop_margin (project): model, Cc/divider break, 9 loads | >= 45 deg | | 33.6 deg (model) | 33.6 deg (model, tt) | missed, listed |
 
 A step from exactly 0 A is the one open design item. Four mends and a
 class-AB boost cell were tried and dropped (doc/failures.md, items 30 and
-32), and the rows stand in signoff/pending with these figures. signoff/ldo_core.toml judges the core
+32), and the rows stand in signoff/pending with these figures. The model
+agrees with the transistors on the undershoot but not on the overshoot or
+at the second break (doc/failures.md, items 34 and 35); that row is
+listed too. signoff/ldo_core.toml judges the core
 alone (DRC with the kit's deck, LVS, extraction, and VOUT at 10 mA with the
 extracted core and its next stage, 1.2002-1.2005 V): SIGNOFF PASS on
 2026-12-24 at commit b87f1b2.
@@ -113,7 +123,8 @@ locked corners are recorded in sweeps/crossings.txt (`make crossings`,
 extracted core, commit 2b0d967). There every figure lies within the locked
 limits except the settling after a step from 0 A (1.64-2.61 us).
 
-Datasheet curves at tt (extracted core, `make plots`):
+Datasheet curves at tt (extracted core, `make plots`), with the rest in
+doc/datasheet.md:
 
 ![Load step](doc/img/step_tt.png)
 ![Loop gain](doc/img/loop_tt.png)
@@ -127,15 +138,16 @@ doc/ldo_core_layout.md):
 
 ## Set-up
 
-On a fresh machine with the tools of this workplace (ngspice 45, KLayout, the
-IHP SG13G2 kit under $PDK_ROOT, and `signoff` on PATH), two commands do all:
+On a fresh machine with the tools of this workplace (ngspice 45, KLayout,
+OpenVAF, the IHP SG13G2 kit under $PDK_ROOT, and `signoff` on PATH), two
+commands do all:
 
     make          # the main job: the core drawn, then the whole regulator at typical, 10 mA (main bench)
     make check    # the tests: pytest, the core drawn from source, then signoff run of ldo_core.toml and ldo.toml
 
 Both install the Python packages they use (numpy, scipy, pytest) first, and
-both build build/gds/ldo_core.gds from layout/ldo_core.py before any
-simulation. `bash .ci/run` is what CI runs: it installs ngspice, KLayout and
+both build build/gds/ldo_core.gds from layout/ldo_core.py and
+build/model/ldo.osdi from model/ldo.va before any simulation. `bash .ci/run` is what CI runs: it installs ngspice, KLayout and
 make where they are missing, then runs `make check` with an empty HOME.
 
 ## Sign-off
@@ -158,14 +170,21 @@ not built yet; CI prints it.
   nodesets. dip.sp is typed out by dip_deck.py.
 - suivo/: the measurement package. `python3 -m suivo.post BENCH` reads what a
   deck wrote and prints its figures, and prints nothing and fails on missing,
-  garbled or dead-regulator data, or on a record at the wrong load. tests/
-  holds its pytest tests and tests/cases/ the records that the project
+  garbled or dead-regulator data, or on a record at the wrong load.
+  `python3 -m suivo.modelbench` is the model bench (it writes its decks in
+  its run folder), suivo/extract.py fits the model's parameters, and
+  `python3 -m suivo.modelsweep` makes the model's long records. tests/
+  holds the pytest tests and tests/cases/ the records that the project
   wrote for them.
+- model/: ldo.va, the Verilog-A model, and ldo_model.spice, its wrappers
+  in the regulator's pinout (`make model` compiles it with OpenVAF).
 - signoff/: both configurations, the locked limits' copy and the pending
   list. tests/faults/ holds the planted faults.
 - layout/: ldo_core.py draws the core (`make layout`).
-- sweeps/: runs outside CI (`make crossings`) and their records.
-- doc/: design_review.rst (the review's cases, each with its run and
+- sweeps/: runs outside CI and their records: crossings.txt (`make
+  crossings`), model_map.txt (`make model-map`) and model_burst.txt (`make
+  model-burst`).
+- doc/: datasheet.md, design_review.rst (the review's cases, each with its run and
   result), failures.md (each design failure, its cause and fix),
   ldo_core_layout.md (the floorplan and the layout's checks), plots.py and
   img/ (the datasheet's plots, `make plots`, and the layout's picture).

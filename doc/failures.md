@@ -357,3 +357,73 @@ that lift.
     ss_cold 18.47 us (17.30 us before the monitor), dip peaks equal to the
     settled output (1.2031 V at tt, `signoff sim signoff/ldo.toml dip
     --corner tt`; the whole run's figures are in the README).
+
+## Model (model/ldo.va, suivo/modelbench.py)
+
+Runs in this section are the model bench (`signoff sim signoff/ldo.toml
+model`, extracted core), at tt unless a corner is named, and design runs
+of the model alone with one parameter of the card changed.
+
+34. **The model's G1 fell too early after the load step.** The first cut
+    (the input pair as a tanh of its tail, the fold without limits, MP1's
+    and MP2's gate-drain capacitance lumped into their gates) undershot
+    111.8 mV against the transistors' 122.8 mV and overshot 320 mV against
+    53.5 mV. Its G1 led the transistors' by 10-20 ns, and MP1 then drove
+    the output up to 1.5 V within 60 ns. Three changes followed.
+    - M10's branch was limited to its fold sink, because in the transistors
+      FA rises and the rest of the adaptive tail goes through M11 (device
+      currents of a held-V1 run: at V1 = 0.7 V, M10 carries 15.4 uA and
+      M11 9.7 uA of a 25 uA tail). The undershoot difference became 10.6 mV
+      and the overshoot 291 mV.
+    - MP1's and MP2's gate-drain capacitances were made explicit (0.43 and
+      0.05 pF at the 0.1 mA op). The difference became 11.5 mV and the
+      overshoot 240 mV. At the other corners the difference was 26.2 mV at
+      ss_cold and 24.7 mV at ff_hot. ss_hot stopped in the fits, because
+      below 1 uA junction leakage at 105 C flattens the pass devices' I-V,
+      so the fit now starts at 1 uA.
+    - M19's gate-drain coupling into VM was added. It is 1.0 pF at the op,
+      from the AC current that G1 drives into a held VM, where M19 sits in
+      triode. As c19 (1 - tanh(VSD / v19)) times d(G1 - VM)/dt it stopped
+      the transient (timestep too small). As d(C(VSD) V(G1, VM))/dt it adds
+      C' V dVSD/dt, which pulled VM 90 mV low and gave a 324 mV
+      undershoot. As a charge in G1's swing alone it gives the transistors'
+      6 mV dip of VM, with undershoot differences of 0.3 mV (tt), 16.1
+      (ss_cold), 14.3 (ss_hot) and 5.9 mV (ff_hot). That is the model kept.
+
+    Two mends were dropped. A tanh limit on the adaptive tail was dropped
+    because a held-V1 sweep with M11 carrying the whole tail shows no
+    limit (27 uA at V1 = 0.67 V). A triode knee for M15 from a V1 sweep was
+    dropped because the tail's overflow through M11 hides M15's current
+    there. The overshoot is still high at three corners (233-321 mV
+    against 53-92 mV), because G1 still leads. A card with the adaptive
+    tail at a quarter (k9b 300 in place of 77) matched both the
+    undershoot and the overshoot at tt, which points at the pair's
+    large-signal split. The static split, though, agrees with the
+    transistors'.
+
+35. **The model's margin at the Cc/divider break is 20 deg short.** The
+    model's loop gain at the second break matches the transistors' in
+    magnitude up to 10 MHz, but lags by about 20 deg more at 10-20 MHz.
+    The least margin over the nine loads is 33.6 deg at tt (at 1 mA),
+    40.6 at ss_cold, 35.3 at ss_hot and 35.8 at ff_hot, against 56-80 deg
+    for the transistors. The main loop (break 1) agrees (model 64.8 deg
+    at tt, transistors 58.7 deg).
+    - Attempt 1 made MP1's and MP2's gate-drain capacitances explicit
+      (item 34). It raised the margin from 29.6 to 33.7 deg.
+    - Attempt 2 added M19's triode coupling (item 34). The margin stayed at
+      33.6 deg.
+    - Attempt 3 was a set of design runs at 1 mA, each changing one
+      parameter of the card. The changes were cfb to zero, cvm to 0.1 pF,
+      c1 to 0.4 and 1.6 pF, cvcb to 10 fF, cg1 to 1 pF, cgd1 to 1 pF, Rm to
+      600 and 2400 Ohm, Cq to 1 fF and 0.3 pF, and Cm to 8 pF. Only c1 at
+      1.6 pF (42.5 deg) and Cm at 8 pF (46.1 deg) came near, and neither
+      value is what the transistors show.
+
+    The transistors' V1 node has a real part of its admittance that grows
+    to 20 uS at 10 MHz, and the current that V1 drives into a held VCB has
+    a real part of 29 uS at 10 MHz. M15's drain conductance at DC is only
+    1.6 uS (VFB low, VCB held, V1 swept). A drain conductance of the 10 MHz
+    size in the model (design runs, 1 to 3 /V of M15's current) lifted the
+    margin to 39.5-43.4 deg. It has no DC basis, so it was not kept. The
+    source of that loss at V1 is the next thing to trace. The row stands
+    in signoff/pending.

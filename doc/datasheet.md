@@ -1,0 +1,170 @@
+# Suivo LDO datasheet
+
+The Suivo LDO is a capacitor-less PMOS low-dropout regulator, delivered as a
+hard macro on IHP SG13G2. It makes 1.2 V at 0 to 20 mA from a 1.6 to 2.0 V
+supply, with 100 pF of cap_cmim on chip, and it needs no minimum load. A
+folded-cascode error amplifier drives an auxiliary pass device MP2 directly
+and the main pass device MP1 through a push-pull stage. At light load the
+feedforward device M19 holds MP1 off and MP2 carries the current, so the loop
+has two stages. Above about 0.4 mA MP1 takes the load and the loop has
+three. Cc into the amplifier's cascode, Cq across the feedforward path and a
+series Cm-Rm from MP1's gate to the output compensate both states.
+
+## Sources of the figures
+
+Every figure below names its run and its source.
+
+- **Extracted core.** `signoff run signoff/ldo.toml` on 2026-12-24, circuit
+  of commit b87f1b2. ldo_core (amplifier, push-pull stage, MP2 and the
+  compensation) is its layout extracted by Magic, capacitance only. Every
+  other cell is its schematic with estimated wire loads. Corners are tt
+  (1.8 V, 27 C), ss_cold (1.6 V, -40 C), ss_hot (1.6 V, 105 C) and
+  ff_hot (2.0 V, 105 C). Mismatch uses 30 fixed-seed samples at tt, at -40
+  and 105 C.
+- **Model.** `signoff sim signoff/ldo.toml model` at the four corners on
+  2026-12-24, the model bench with the same circuit. The Verilog-A model's
+  parameters come from block simulations of the extracted core at each
+  corner.
+- **Iq over temperature.** `signoff sim signoff/ldo.toml iq --corner tt
+  --at temp=-40,0,27,70,105` (extracted core), made by `make plots`.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.6 to 2.0 V |
+| VSS | ground | ground and substrate |
+| VREF | input | 0.4 V reference. It draws under 0.1 nA while EN is low |
+| EN | input | enable, from the 1.2 V logic domain, high is on |
+| VOUT | output | 1.2 V, 0 to 20 mA. The 100 pF output capacitor is inside the macro |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.6 | 1.8 | 2.0 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| Load current | 0 | | 20 | mA |
+| VREF | | 0.400 | | V |
+| EN high level | 1.08 | 1.2 | 1.32 | V |
+| External load capacitance | | none needed | | |
+
+## Electrical characteristics
+
+Min and max are over the four corners (and over loads, supplies and
+samples where the row has them). Typ is tt. The limit is the
+specification's, and signoff holds each row to it.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Output voltage | 10 mA | 1.2000 | 1.2002 | 1.2003 | 1.164-1.236 | V | extracted core |
+| Output error | 0-20 mA, 1.6 and 2.0 V, before trim | 0.28 | 0.41 | 0.60 | <= 3 | % | extracted core |
+| Output error with mismatch | 30 samples, -40 and 105 C, tt | 0.16 | | 1.51 | <= 3 | % | extracted core |
+| Load regulation | 0 to 20 mA | 0.092 | 0.139 | 0.322 | <= 0.2 (stretch, missed) | mV/mA | extracted core |
+| Phase margin | lower of two breaks, 9 loads 0-20 mA | 56.1 | 58.7 | | >= 45 | deg | extracted core |
+| Phase margin near the mode change | 0.4, 0.6, 0.8 mA | 59.6 | 60.0 | | >= 45 | deg | extracted core |
+| Undershoot | 0.1-20-0.1 mA, 1 us edges | 122.8 | 122.8 | 157.6 | <= 200 | mV | extracted core |
+| Overshoot | same step | 53.5 | 53.5 | 92.3 | <= 200 | mV | extracted core |
+| Settling to 1% | either edge of the same step | 0.32 | 1.38 | 1.48 | <= 1.5 | us | extracted core |
+| Undershoot from 0 A | 0-20-0 mA, 1 us edges | 150.3 | 150.3 | 211.2 | <= 200 (missed) | mV | extracted core |
+| Overshoot from 0 A | same step | 68.4 | 79.6 | 106.4 | <= 200 | mV | extracted core |
+| Settling from 0 A | either edge | 0.39 | 1.74 | 2.63 | <= 1.5 (missed) | us | extracted core |
+| PSRR | 10 kHz, 20 mA | 51.7 | 76.8 | 78.0 | >= 40 | dB | extracted core |
+| PSRR | 1 MHz, 20 mA | 14.4 | 18.5 | 20.3 | >= 20 (stretch, missed) | dB | extracted core |
+| Start-up to 2% | 0 to VDD in 10 us, VREF present | 10.8 | 14.1 | 18.5 | <= 20 | us | extracted core |
+| Start-up peak | same ramp | 1.2019 | 1.2031 | 1.2072 | <= 1.32 | V | extracted core |
+| Peak on EN rising or toggled | 0 and 20 mA | 1.2019 | 1.2032 | 1.2074 | <= 1.32 | V | extracted core |
+| Peak after a brown-out | 1.6-1.2-1.6 V, 0 and 20 mA | 1.2017 | 1.2031 | 1.2073 | <= 1.32 | V | extracted core |
+| Peak after a fast supply dip | 1.6 V to 0.7-1.1 V, 100 ns edges | 1.2017 | 1.2031 | 1.2073 | <= 1.32 | V | extracted core |
+| Quiescent current | no load, enabled | | 53.9 | | <= 60 at tt | uA | extracted core |
+| Bias reference branch | after a supply ramp and EN toggles | 0.67 | 0.93 | 1.34 | >= 0.5 | uA | extracted core |
+| VREF pin current, EN low | | | 6e-8 | 9.3e-5 | <= 0.05 | uA | extracted core |
+| BGOOD fall after ENH | short EN-low pulse | 31.1 | 38.2 | 68.8 | <= 100 | ns | extracted core |
+| Model undershoot difference | 0.1-20-0.1 mA step, model against transistors | 0.3 | 0.3 | 16.1 | <= 20 | mV | model |
+| Model operating point | V1 and G1 at 0.1 mA, against transistors | 0.5 | 1.7 | 7.2 | <= 20 (project) | mV | model |
+| Model phase margin, VFB break | 9 loads 0-20 mA | 61.0 | 64.8 | | >= 45 (project) | deg | model |
+| Model phase margin, Cc/divider break | 9 loads 0-20 mA | 33.6 | 33.6 | | >= 45 (project, missed) | deg | model |
+
+Iq rises with temperature, 44.4 uA at -40 C to 67.2 uA at 105 C (tt,
+1.8 V). The 60 uA limit applies at 27 C only.
+
+## Curves
+
+These plots are generated by `make plots` (doc/plots.py) from runs at tt
+with the extracted core.
+
+![Load step from 0.1 mA](img/step_tt.png)
+![Load step from 0 A](img/step0_tt.png)
+![Loop gain at 0, 1 and 20 mA](img/loop_tt.png)
+![Supply rejection at 20 mA](img/psrr_tt.png)
+![Start-up](img/startup_tt.png)
+![Iq over temperature](img/iq_tt.png)
+![Model against transistors](img/model_step_tt.png)
+
+## Layout
+
+The drawn core measures 233.6 x 111.7 um (26086 um^2, `make layout`). The
+pass array ldo_pass and the output capacitor ldo_cout (16 cap_cmim units,
+about 0.067 mm^2) are placed beside it. Floorplan and checks are in
+doc/ldo_core_layout.md.
+
+![ldo_core layout](img/ldo_core.png)
+
+## Using the model
+
+model/ldo.va is continuous-time Verilog-A, compiled by OpenVAF (`make model`
+writes build/model/ldo.osdi). model/ldo_model.spice wraps it in the
+regulator's pinout (`ldo_model VDD VSS VREF EN VOUT`) and in the loop
+bench's pinout (`ldo_model_open`). A deck loads the OSDI file (`osdi` in
+.spiceinit or in a control block) and includes the card of its corner. The
+model bench writes that card as card.inc in each corner's run folder
+(build/signoff/ldo.sim.model/spec/model/CORNER/) after a passing run.
+
+The model holds these parts:
+
+- the input pair as a weak-inversion transconductor whose tail limits the
+  slew (with the adaptive part, MP2's current over k9b), and M10's branch
+  limited to its fold sink
+- the folded cascode with the mirror diode at VM, M17 and a cascode law for
+  M15, and the output conductance at V1
+- M19 as an EKV law in VM with a tanh triode knee, and its gate-drain
+  coupling into VM while it is in triode
+- the pull-down M18 -> M20/M21 as a 1/k18 replica of MP2 with a tanh limit
+- MP1 and MP2 as EKV laws from cut-off to strong inversion and from
+  triode to saturation, so that the light-load state and the mode change
+  exist
+- Cc, Cq, Cm-Rm, the gate-drain capacitances of MP1 and MP2, the node
+  capacitances, the divider, the soft start's RC and the output capacitor
+
+EN is modelled as a smooth switch that holds V1 and G1 at VDD. Bias
+start-up, BGOOD, the supply monitor and the soft start's clamps are not
+modelled.
+
+Two records too long for CI are made through the model and kept in
+sweeps/. `make model-map` writes sweeps/model_map.txt, which holds steps
+between every pair of loads among 0, 0.1, 1, 5, 10 and 20 mA at each corner.
+`make model-burst` writes sweeps/model_burst.txt, which holds a 200 us
+seeded burst of steps.
+
+Known limits of the model:
+
+- It matches the transistors' undershoot on the 0.1-20 mA step within
+  16.1 mV at every corner. Its overshoot on that step is far too high
+  (233-321 mV against 53-92 mV at tt, ss_cold and ss_hot; within 13 mV at
+  ff_hot). Its G1 leads the transistors' by 10-20 ns after the step, and
+  MP1 then overdrives the output. The overshoot columns of the map
+  overstate the transistors in the same way.
+- At the Cc/divider break it shows 20 deg more lag at 10-20 MHz than the
+  transistors do, and so 33.6-40.6 deg of margin where they have 56-80.
+  It should not be used to judge that fast loop.
+
+doc/failures.md (items 34 and 35) records what was tried.
+
+## What stays open
+
+These items are listed in signoff/pending, which CI prints.
+
+- The step from and to exactly 0 A misses undershoot (211.2 mV) and
+  settling (2.63 us) at ss_cold.
+- The model's margin at the second break is not met (see above).
+- The stretch rows for load regulation and PSRR at 1 MHz are missed.
