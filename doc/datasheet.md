@@ -62,6 +62,7 @@ specification's, and signoff holds each row to it.
 | Output error with mismatch | 30 samples, -40 and 105 C, tt | 0.16 | | 1.51 | <= 3 | % | extracted core |
 | Load regulation | 0 to 20 mA | 0.092 | 0.139 | 0.322 | <= 0.2 (stretch, missed) | mV/mA | extracted core |
 | Phase margin | lower of two breaks, 9 loads 0-20 mA | 56.1 | 58.7 | | >= 45 | deg | extracted core |
+| Phase margin at the Cc/divider break | 9 loads 0-20 mA | 56.1 | 58.7 | | >= 45 | deg | extracted core |
 | Phase margin near the mode change | 0.4, 0.6, 0.8 mA | 59.6 | 60.0 | | >= 45 | deg | extracted core |
 | Undershoot | 0.1-20-0.1 mA, 1 us edges | 122.8 | 122.8 | 157.6 | <= 200 | mV | extracted core |
 | Overshoot | same step | 53.5 | 53.5 | 92.3 | <= 200 | mV | extracted core |
