@@ -80,7 +80,7 @@ ss_hot / ff_hot.
      - The behavioural model had no light-load state.
      - MP1 and MP2 as EKV laws from cut-off to strong inversion, G1 as M19's pull-up (EKV in VM, tanh knee) against the tanh-limited pull-down, parameters from block simulations at each corner (model/ldo.va, suivo/modelbench.py).
      - model bench, every corner
-     - Met. The 0.1 mA op (V1, G1) agrees within 7.2 mV (ss_cold) and the undershoot within 16.1 mV (ss_cold). The model's overshoot and its margin at the second break do not agree (doc/failures.md, items 34 and 35).
+     - Met. The 0.1 mA op (V1, G1) agrees within 2.3 mV (ss_hot) and the undershoot within 16.2 mV (ss_cold). The model's overshoot and its margin at the second break do not agree (doc/failures.md, items 34 and 35).
    * - S1
      - serious
      - A loop break at the VFB gate alone leaves the fast loop through Cc

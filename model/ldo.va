@@ -8,61 +8,64 @@ module ldo_va(VDD, VSS, VREF, EN, VOUT, VSNS, VFBD, VFB);
     electrical VDD, VSS, VREF, EN, VOUT, VSNS, VFBD, VFB;
     electrical vreff, v1, vcb, vm, g1, ncm;
 
+    // Defaults are the typical corner's card (1.8 V, 27 C); the model bench
+    // writes a card for each corner.
+
     // error amplifier
-    parameter real vos = 0;             // input offset at 0.1 mA, VFB - VREFF
-    parameter real n1 = 1.4;            // input pair slope factor, gm1 = Itail / (4 n1 UT)
-    parameter real it0 = 2.8e-6;        // tail current with MP2 off
-    parameter real k9b = 100;           // MP2 over its tail replica M9B
-    parameter real is_fold = 15e-6;     // each fold sink
-    parameter real isp15 = 20e-6;       // cascode M15, EKV specific current
-    parameter real vx15 = 1.0;          // cascode M15, gate drive as seen from VCB
-    parameter real vcb_max = 1.0;       // VCB where M11 leaves saturation
-    parameter real go1 = 1e-7;          // output conductance at V1
-    parameter real v1q = 1.0;           // V1 at which go1 carries no current
-    parameter real c1 = 1e-12 from (0:inf);
-    parameter real cvcb = 0.2e-12 from (0:inf);
-    parameter real cvm = 1e-12 from (0:inf);
-    parameter real cfb = 0.1e-12 from (0:inf);
+    parameter real vos = -0.0005939;  // input offset at 0.1 mA, VFB - VREFF
+    parameter real n1 = 1.843;  // input pair slope factor, gm1 = Itail / (4 n1 UT)
+    parameter real it0 = 2.758e-06;  // tail current with MP2 off
+    parameter real k9b = 78.06;  // MP2 over its tail replica M9B
+    parameter real is_fold = 1.514e-05;  // each fold sink
+    parameter real isp15 = 1.142e-05;  // cascode M15, EKV specific current
+    parameter real vx15 = 0.2989;  // cascode M15, gate drive as seen from VCB
+    parameter real vcb_max = 0.996;  // VCB where M11 leaves saturation
+    parameter real go1 = 1.691e-07;  // output conductance at V1
+    parameter real v1q = 1.12;  // V1 at which go1 carries no current
+    parameter real c1 = 8.69e-13 from (0:inf);
+    parameter real cvcb = 1.152e-13 from (0:inf);
+    parameter real cvm = 3.46e-12 from (0:inf);
+    parameter real cfb = 7.962e-14 from (0:inf);
 
     // mirror M16/M17 and feedforward M19, EKV in VM
-    parameter real isp16 = 20e-6;
-    parameter real vt16 = 0.5;
-    parameter real n16 = 1.3;
-    parameter real isp19 = 60e-6;
-    parameter real vt19 = 0.5;
-    parameter real n19 = 1.3;
-    parameter real v19 = 0.1 from (0:inf);   // M19's triode knee
-    parameter real c19 = 1e-12 from [0:inf); // M19's gate to drain in deep triode
+    parameter real isp16 = 7.387e-07;
+    parameter real vt16 = 0.6298;
+    parameter real n16 = 1.373;
+    parameter real isp19 = 2.309e-06;
+    parameter real vt19 = 0.6318;
+    parameter real n19 = 1.391;
+    parameter real v19 = 0.107 from (0:inf);  // M19's triode knee
+    parameter real c19 = 1.352e-12 from [0:inf);  // M19's gate to drain in deep triode
 
     // pull-down M18 -> M20/M21
-    parameter real k18 = 10;            // MP2 over M18
-    parameter real i21max = 1e-3 from (0:inf);
-    parameter real v21 = 0.2 from (0:inf);
+    parameter real k18 = 9.344;  // MP2 over M18
+    parameter real i21max = 0.0001082 from (0:inf);
+    parameter real v21 = 0.1806 from (0:inf);
 
     // pass devices, EKV forward minus reverse
-    parameter real isp1 = 10e-3;
-    parameter real vt1 = 0.5;
-    parameter real np1 = 1.3;
-    parameter real lam1 = 0.1;
-    parameter real isp2 = 1e-3;
-    parameter real vt2 = 0.5;
-    parameter real np2 = 1.3;
-    parameter real lam2 = 0.1;
+    parameter real isp1 = 0.0003373;
+    parameter real vt1 = 0.5587;
+    parameter real np1 = 1.324;
+    parameter real lam1 = 0.1434;
+    parameter real isp2 = 3.13e-05;
+    parameter real vt2 = 0.5673;
+    parameter real np2 = 1.345;
+    parameter real lam2 = 0.1433;
 
     // passives
-    parameter real cg1 = 3e-12 from (0:inf);
-    parameter real cgd1 = 1e-12 from [0:inf);   // MP1's gate to drain
-    parameter real cgd2 = 0.1e-12 from [0:inf); // MP2's gate to drain
-    parameter real cq = 0.1e-12 from [0:inf);
-    parameter real cm = 5.4e-12 from [0:inf);
-    parameter real rm = 1.2e3 from (0:inf);
-    parameter real cc = 3e-12 from [0:inf);
-    parameter real cout = 100e-12 from (0:inf);
-    parameter real rdiv = 110e3 from (0:inf);
+    parameter real cg1 = 2.938e-12 from (0:inf);
+    parameter real cgd1 = 4.336e-13 from [0:inf);  // MP1's gate to drain
+    parameter real cgd2 = 5.198e-14 from [0:inf);  // MP2's gate to drain
+    parameter real cq = 9.728e-14 from [0:inf);
+    parameter real cm = 5.41e-12 from [0:inf);
+    parameter real rm = 1198 from (0:inf);
+    parameter real cc = 3.045e-12 from [0:inf);
+    parameter real cout = 1.009e-10 from (0:inf);
+    parameter real rdiv = 1.1e+05 from (0:inf);
     parameter real ratio = 0.3333 from (0:1);
     parameter real rss = 250e3 from (0:inf);
     parameter real css = 4e-12 from (0:inf);
-    parameter real iq0 = 20e-6;         // bias and soft start, from VDD
+    parameter real iq0 = 2.171e-05;  // bias and soft start, from VDD
 
     real ut, vdd, vsg1, vsg2, vsd, i_mp1, i_mp2, i_tail, x, i10, i11;
     real i14, i15, i16, i17, i19, i18, i21, ena, vs19;

@@ -196,10 +196,10 @@ def fit_tanh_knee(vsd, current, isat: float) -> float:
         raise ExtractError("too few points below the knee")
 
     def residual(p):
-        return isat * np.tanh(vsd[keep] / p[0]) - current[keep]
+        return np.tanh(vsd[keep] / p[0]) - current[keep] / isat
 
     result = least_squares(residual, [0.1], bounds=([1e-3], [2.0]))
-    rms = float(np.sqrt(np.mean(result.fun ** 2))) / isat
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
     if rms > 0.1:
         raise ExtractError(f"knee fit leaves {rms * 100:.3g}% rms error")
     return float(result.x[0])

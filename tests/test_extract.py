@@ -263,6 +263,13 @@ def test_fit_tanh_knee(knee):
     assert ex.fit_tanh_knee(vsd, 5e-3 * np.tanh(vsd / knee), 5e-3) == pytest.approx(knee, rel=0.01)
 
 
+@pytest.mark.parametrize("isat", [40e-6, 1e-9])
+def test_fit_tanh_knee_at_small_currents(isat):
+    # a feedforward device's tens of uA: the fit must not stop at its start
+    vsd = np.linspace(0.0, 1.2, 241)
+    assert ex.fit_tanh_knee(vsd, isat * np.tanh(vsd / 0.15), isat) == pytest.approx(0.15, rel=0.01)
+
+
 @pytest.mark.parametrize("case, isat, match", [
     ("nan", 5e-3, "NaN"),
     ("good", 10e-3, "rms"),              # the curve saturates at half the isat given

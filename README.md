@@ -89,7 +89,7 @@ where the row has them).
 | startup_peak | <= 1.32 V | 1.2072 V (ff_hot) | 1.2031 V | 1.2072 V (ff_hot) | met |
 | iq: no load, tt only | <= 60 uA | 53.93 uA | 53.93 uA | | met |
 | bias_start: reference branch | >= 0.5 uA | 0.67 uA (ss_cold) | 0.93 uA | 0.67 uA (ss_cold) | met |
-| model_undershoot: model against transistors, 0.1-20-0.1 mA step | <= 20 mV | | 0.3 mV (model) | 16.1 mV (model, ss_cold) | met |
+| model_undershoot: model against transistors, 0.1-20-0.1 mA step | <= 20 mV | | 0.8 mV (model) | 16.2 mV (model, ss_cold) | met |
 | load_reg (stretch) | <= 0.2 mV/mA | 0.319 (ff_hot) | 0.139 | 0.322 (ff_hot) | missed, listed |
 | psrr_1m (stretch) | >= 20 dB | not run | 18.5 dB | 14.4 dB (ss_hot) | missed, listed |
 | enable_peak (project): EN at 0 and 20 mA, EN toggled | <= 1.32 V | 1.2072 V (ff_hot) | 1.2032 V | 1.2074 V (ff_hot) | met |
@@ -102,7 +102,7 @@ where the row has them).
 | undershoot_0a (project): 0-20-0 mA | <= 200 mV | 247.6 mV (ss_cold) | 150.3 mV | 211.2 mV (ss_cold) | missed, listed |
 | overshoot_0a (project) | <= 200 mV | 114.4 mV (ff_hot) | 79.6 mV | 106.4 mV (ff_hot) | met |
 | settling_0a (project) | <= 1.5 us | 2.812 us (ss_cold) | 1.740 us | 2.632 us (ss_cold) | missed, listed |
-| model_op (project): V1 and G1 at 0.1 mA, model against transistors | <= 20 mV | | 1.7 mV (model) | 7.2 mV (model, ss_cold) | met |
+| model_op (project): V1 and G1 at 0.1 mA, model against transistors | <= 20 mV | | 0.3 mV (model) | 2.3 mV (model, ss_hot) | met |
 | model_pm (project): model, VFB break, 9 loads | >= 45 deg | | 64.8 deg (model) | 61.0 deg (model, ss_cold) | met |
 | model_cc_loop_margin (project): model, Cc/divider break, 9 loads | >= 45 deg | | 33.6 deg (model) | 33.6 deg (model, tt) | missed, listed |
 

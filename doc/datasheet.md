@@ -81,8 +81,8 @@ specification's, and signoff holds each row to it.
 | Bias reference branch | after a supply ramp and EN toggles | 0.67 | 0.93 | 1.34 | >= 0.5 | uA | extracted core |
 | VREF pin current, EN low | | | 6e-8 | 9.3e-5 | <= 0.05 | uA | extracted core |
 | BGOOD fall after ENH | short EN-low pulse | 31.1 | 38.2 | 68.8 | <= 100 | ns | extracted core |
-| Model undershoot difference | 0.1-20-0.1 mA step, model against transistors | 0.3 | 0.3 | 16.1 | <= 20 | mV | model |
-| Model operating point | V1 and G1 at 0.1 mA, against transistors | 0.5 | 1.7 | 7.2 | <= 20 (project) | mV | model |
+| Model undershoot difference | 0.1-20-0.1 mA step, model against transistors | 0.8 | 0.8 | 16.2 | <= 20 | mV | model |
+| Model operating point | V1 and G1 at 0.1 mA, against transistors | 0.1 | 0.3 | 2.3 | <= 20 (project) | mV | model |
 | Model phase margin, VFB break | 9 loads 0-20 mA | 61.0 | 64.8 | | >= 45 (project) | deg | model |
 | Model phase margin, Cc/divider break | 9 loads 0-20 mA | 33.6 | 33.6 | | >= 45 (project, missed) | deg | model |
 
@@ -150,9 +150,9 @@ seeded burst of steps.
 Known limits of the model:
 
 - It matches the transistors' undershoot on the 0.1-20 mA step within
-  16.1 mV at every corner. Its overshoot on that step is far too high
-  (233-321 mV against 53-92 mV at tt, ss_cold and ss_hot; within 13 mV at
-  ff_hot). Its G1 leads the transistors' by 10-20 ns after the step, and
+  16.2 mV at every corner. Its overshoot on that step is far too high
+  (230-322 mV against 53-92 mV at tt, ss_cold and ss_hot, and within 13 mV
+  at ff_hot). Its G1 leads the transistors' by 10-20 ns after the step, and
   MP1 then overdrives the output. The overshoot columns of the map
   overstate the transistors in the same way.
 - At the Cc/divider break it shows 20 deg more lag at 10-20 MHz than the

@@ -387,14 +387,17 @@ of the model alone with one parameter of the card changed.
       the transient (timestep too small). As d(C(VSD) V(G1, VM))/dt it adds
       C' V dVSD/dt, which pulled VM 90 mV low and gave a 324 mV
       undershoot. As a charge in G1's swing alone it gives the transistors'
-      6 mV dip of VM, with undershoot differences of 0.3 mV (tt), 16.1
-      (ss_cold), 14.3 (ss_hot) and 5.9 mV (ff_hot). That is the model kept.
+      6 mV dip of VM. That is the model kept.
+    - The fit of M19's knee stopped at its starting value (0.1 V), because
+      its residual was in amperes. Scaled to the saturation current it
+      gives 0.107 V at tt. The undershoot differences are then 0.8 mV (tt),
+      16.2 (ss_cold), 14.2 (ss_hot) and 5.7 mV (ff_hot).
 
     Two mends were dropped. A tanh limit on the adaptive tail was dropped
     because a held-V1 sweep with M11 carrying the whole tail shows no
     limit (27 uA at V1 = 0.67 V). A triode knee for M15 from a V1 sweep was
     dropped because the tail's overflow through M11 hides M15's current
-    there. The overshoot is still high at three corners (233-321 mV
+    there. The overshoot is still high at three corners (230-322 mV
     against 53-92 mV), because G1 still leads. A card with the adaptive
     tail at a quarter (k9b 300 in place of 77) matched both the
     undershoot and the overshoot at tt, which points at the pair's
