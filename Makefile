@@ -23,7 +23,7 @@ CONFIG := signoff/ldo.toml
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: all main deps test check sim plots crossings layout model model-map model-burst clean
+.PHONY: all main deps test check sim plots crossings layout model model-cards model-map model-burst clean
 
 all: main
 
@@ -80,12 +80,15 @@ build/model/ldo.osdi: model/ldo.va
 	mkdir -p build/model
 	openvaf model/ldo.va -o $@
 
-model-map: deps layout model
+# The model bench at every corner writes the cards; `make model-map
+# model-burst` runs it once for both records.
+model-cards: deps layout model
 	-signoff sim $(CONFIG) model
+
+model-map: model-cards
 	$(PYTHON) -m suivo.modelsweep map | tee sweeps/model_map.txt
 
-model-burst: deps layout model
-	-signoff sim $(CONFIG) model
+model-burst: model-cards
 	$(PYTHON) -m suivo.modelsweep burst | tee sweeps/model_burst.txt
 
 clean:

@@ -1,10 +1,4 @@
-"""Fits of the model's parameters to block simulations of the transistors.
-
-Each function takes numpy arrays in SI units and returns SI values. A fit
-that the data cannot support (too few points, no current, a curve of the
-wrong sense, a fit that does not converge or leaves a large error) raises
-ExtractError; nothing returns a default in place of a parameter.
-"""
+"""Fits of the model's parameters to block simulations of the transistors."""
 
 from __future__ import annotations
 
@@ -15,7 +9,8 @@ K_OVER_Q = 8.617333262e-5  # V/K
 
 
 class ExtractError(ValueError):
-    """The block simulation does not give the parameter."""
+    """The block simulation does not give the parameter. Every fit raises it
+    rather than return a default in place of a parameter."""
 
 
 def thermal_voltage(temp_c: float) -> float:

@@ -1,35 +1,9 @@
-"""The model bench: ``python3 -m suivo.modelbench``, a command bench of signoff.
-
-At one corner (SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_VREF, SIGNOFF_VEN), in
-SIGNOFF_DIR, with the cells of $SIGNOFF_NETLIST under $SIGNOFF_HEADER:
-
-1. the transistors' load step, 0.1 -> 20 -> 0.1 mA with 1 us edges, from the
-   step bench's sink and edges (tr_step.sp), which also gives the 0.1 mA
-   operating point and the 20 mA levels of V1 and G1;
-2. block simulations of the regulator with its inner nodes held by sources
-   (fixture_*.sp): the pass devices' I-V, M19 and M17 against VM, the
-   pull-down against V1 and G1, the node capacitances by ramps and by AC
-   admittance, then the error amplifier's output current against VFB at
-   several V1 and the cascode's current against VCB; the compensation
-   capacitors and Rm alone from their sizes in the netlist (passives.sp);
-3. the fits (suivo.extract) into the model card params.inc;
-4. the model's 0.1 mA operating point (model_op.sp), its load step with the
-   same sink and edges (model_step.sp), and its loop gain at both breaks at
-   the loop bench's nine loads (model_loop_N.sp).
-
-Figures on stdout (the model's unless named tr_): undershoot_err_mv,
-overshoot_err_mv, undershoot_mv, overshoot_mv, settle_us (rising, then
-falling edge), pm_deg (least over the loads and both breaks), op_err_mv
-(the larger of V1's and G1's difference at 0.1 mA), tr_undershoot_mv,
-tr_overshoot_mv. A failed simulation, fit or measurement prints nothing on
-stdout, one line on stderr, and exits 1.
-"""
+"""The model bench, a command bench of signoff (`python3 -m suivo.modelbench`)."""
 
 from __future__ import annotations
 
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -39,12 +13,11 @@ import numpy as np
 from suivo import extract as ex
 from suivo import measure as m
 from suivo.data import DataError, read_sweep, read_table
-from suivo.post import US, Dead, WrongLoad, step_figures
+from suivo.post import STEP_LOW, US, Dead, WrongLoad, step_figures
 
 ROOT = Path.cwd()
 NGSPICE_TIMEOUT = 1800   # s, one deck
 STEP_STOP = 40e-6
-OP_STOP = 20e-6
 LOOP_LOADS = [0, 1e-5, 1e-4, 3e-4, 1e-3, 2e-3, 5e-3, 1e-2, 2e-2]
 FSTOP = 1e9
 
@@ -92,28 +65,12 @@ set wr_singlescale
 set wr_vecnames
 """
 
-# THE LOAD STEP, as in benches/step.sp
-
-STEP_STIMULUS = """VDD  VDD 0 {vdd}
-VREF VREFS 0 {vref}
-RREF VREFS VREF 10k
-VEN  ENS 0 PWL(0 0 0.2u 0 0.21u {ven})
-REN  ENS EN 1k
-CEN  EN 0 1p
-.param offstate={offstate}
-.include {common}
-ISET  0 NSET {iset}
-VSET  NSET NG 0
-VISNK VOUT NSK 0
-XSINK NSK NG bench_sink
-"""
-
-STEP_PWL = "PWL(0 0.1m 20u 0.1m 21u 20m 30u 20m 31u 0.1m)"
+# THE LOAD STEP
 
 
-def step_deck(folder: Path, corner: dict, dut: str, iset: str, stop: float, out: str) -> str:
-    stim = STEP_STIMULUS.format(common=ROOT / "benches" / "common.inc", iset=iset, **corner["params"],
-                                offstate=1 if dut == "transistors" else 0)
+def step_deck(folder: Path, corner: dict, dut: str, out: str) -> str:
+    stim = (f".include {ROOT / 'benches' / 'step_load.inc'}\n.param offstate={1 if dut == 'transistors' else 0}\n"
+            f".include {ROOT / 'benches' / 'common.inc'}\n")
     if dut == "transistors":
         top = include_cells(corner) + "Xdut VDD 0 VREF EN VOUT ldo\n"
         probes = {"g1": "v(xdut.xl.g1)", "v1": "v(xdut.xl.xcore.v1)", "vm": "v(xdut.xl.xcore.vm)",
@@ -127,7 +84,7 @@ def step_deck(folder: Path, corner: dict, dut: str, iset: str, stop: float, out:
     saves = ["v(vout)", "i(vset)", "i(visnk)", "i(vdd)"] + [p for p in probes.values()] + mp1
     lines = [f"model bench: {dut}, load step", top, stim]
     lines += [f".save {s}" for s in saves]
-    lines.append(CONTROL_HEAD + f"tran 2n {stop:g}")
+    lines.append(CONTROL_HEAD + f"tran 2n {STEP_STOP:g}")
     lines += ["let vout = v(vout)", "let iset = i(vset)", "let isink = i(visnk)", "let idd = -i(vdd)"]
     lines += [f"let {k} = {v}" for k, v in probes.items()]
     names = ["vout", "iset", "isink", "idd"] + list(probes)
@@ -154,13 +111,12 @@ VFBF VFBG 0 {vfb}
 NODES = {"v1": "xdut.xcore.v1", "g1": "xdut.g1", "vm": "xdut.xcore.vm", "vcb": "xdut.xcore.vcb"}
 
 
-def fixture(corner: dict, op: dict, title: str, held: dict[str, str], control: str,
-            vout: float | None = None, vfb: float | None = None) -> str:
-    """A deck of the regulator with VOUT, VFB and the nodes in ``held``
-    (name -> source value, as SPICE text) held by voltage sources V<NAME>."""
+def fixture(corner: dict, op: dict, title: str, held: dict[str, str], control: str) -> str:
+    """A deck of the regulator with VOUT and VFB at the op and the nodes in
+    ``held`` (name -> source value, as SPICE text) held by voltage sources
+    V<NAME>."""
     text = [f"model bench: {title}", include_cells(corner),
-            FIXTURE.format(vout=op["vout"] if vout is None else vout, vfb=op["vfb"] if vfb is None else vfb,
-                           **corner["params"])]
+            FIXTURE.format(vout=op["vout"], vfb=op["vfb"], **corner["params"])]
     for name, value in held.items():
         text.append(f"V{name.upper()} {NODES[name]} 0 {value}")
     text.append(CONTROL_HEAD + control + "\n.endc\n.end\n")
@@ -302,7 +258,7 @@ def passives(folder: Path, corner: dict, devices: dict[str, str]) -> dict[str, f
                  "let cm = imag(i(vcm)) / (-2 * pi * 1e6)\nwrdata caps.dat cc cq cm\n.endc\n.end\n")
     ngspice(folder, "passives", "\n".join(lines))
     caps = read_table(folder / "caps.dat")
-    values = {k: abs(caps.value(k)) for k in ("cc", "cq", "cm")}
+    values = {k: caps.value(k) for k in ("cc", "cq", "cm")}
     values["rm"] = read_table(folder / "rm.dat").value("rm")
     for k, v in values.items():
         if not v > 0:
@@ -534,7 +490,7 @@ def step_measure(folder: Path, name: str, transistors: bool) -> dict[str, float]
     cols = {n: data.col(n) for n in ("time", "vout", "iset", "isink")}
     extra = {n: data.col(n) for n in ("iref", "i_mp1", "i_mp2")} if transistors else {}
     named: dict[str, list[float]] = {}
-    for k, v in step_figures(cols["time"], cols["vout"], cols["iset"], cols["isink"], 0.1e-3, **extra):
+    for k, v in step_figures(cols["time"], cols["vout"], cols["iset"], cols["isink"], STEP_LOW["step"], **extra):
         named.setdefault(k, []).append(v)
     return {"undershoot_mv": named["undershoot_mv"][0], "overshoot_mv": named["overshoot_mv"][0],
             "settle_rise_us": named["settle_us"][0], "settle_fall_us": named["settle_us"][1]}
@@ -565,7 +521,7 @@ def run() -> list[tuple[str, float]]:
         if not Path(corner[f]).is_file():
             raise BenchError(f"{corner[f]} is missing")
 
-    ngspice(folder, "tr_step", step_deck(folder, corner, "transistors", STEP_PWL, STEP_STOP, "tr_step.dat"))
+    ngspice(folder, "tr_step", step_deck(folder, corner, "transistors", "tr_step.dat"))
     op = operating_point(folder)
     tr = step_measure(folder, "tr_step", transistors=True)
 
@@ -578,17 +534,17 @@ def run() -> list[tuple[str, float]]:
     p["iq0"] = 0.0
     write_card(folder, corner, p)
 
-    # supply draw outside the modelled branches, from the 0.1 mA op
-    ngspice(folder, "model_op", step_deck(folder, corner, "model", "0.1m", OP_STOP, "model_op.dat"))
-    data = read_sweep(folder / "model_op.dat", "time", stop=OP_STOP)
+    ngspice(folder, "model_step", step_deck(folder, corner, "model", "model_step.dat"))
+    mod = step_measure(folder, "model_step", transistors=False)
+    data = read_sweep(folder / "model_step.dat", "time", stop=STEP_STOP)
     t = data.col("time")
     mop = {k: m.window_mean(t, data.col(k), 19 * US, 20 * US) for k in ("v1", "g1", "idd", "vout")}
-    p["iq0"] = op["idd"] - mop["idd"]
-    write_card(folder, corner, p)
     op_err = max(abs(mop["v1"] - op["v1"]), abs(mop["g1"] - op["g1"]))
 
-    ngspice(folder, "model_step", step_deck(folder, corner, "model", STEP_PWL, STEP_STOP, "model_step.dat"))
-    mod = step_measure(folder, "model_step", transistors=False)
+    # The supply draw outside the modelled branches, from the 0.1 mA op. The
+    # supply is an ideal source, so iq0 moves no node of the step above.
+    p["iq0"] = op["idd"] - mop["idd"]
+    write_card(folder, corner, p)
     margins = [model_loop(folder, corner, k, iload) for k, iload in enumerate(LOOP_LOADS)]
 
     # the card of a run that got this far, for make model-map and model-burst

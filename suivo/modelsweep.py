@@ -1,20 +1,4 @@
-"""Records too long for CI, through the model: ``python3 -m suivo.modelsweep map|burst``.
-
-Each corner's card is the one that the model bench wrote in its last
-passing run (build/signoff/ldo.sim.model/spec/model/CORNER/card.inc, from
-``signoff sim signoff/ldo.toml model``), with that run's header for the
-sink's devices. A corner without a card, a failed simulation or a record
-that cannot be measured is printed as a failure and makes the command exit 1
-after the other corners have run.
-
-map    load steps with 1 us edges between every pair of loads in LOADS, from
-       the start load to the end load and back: undershoot, overshoot and
-       settling (to +-12 mV, from the start of each edge) of both edges.
-burst  a 200 us burst of load steps drawn with a fixed seed (levels from
-       0 to 20 mA, 0.2-1 us edges, 1-10 us dwell): the worst undershoot
-       and overshoot against the VOUT before each edge, and the lowest and
-       highest VOUT.
-"""
+"""The model's records too long for CI (`python3 -m suivo.modelsweep map|burst`)."""
 
 from __future__ import annotations
 
@@ -40,6 +24,11 @@ SEED = 20261224
 
 class SweepError(RuntimeError):
     pass
+
+
+# A corner without a card (the model bench's last passing run), a failed
+# simulation or an unmeasurable record is printed as a failure, and the
+# command exits 1 after the other corners have run.
 
 
 def deck(corner: str, pwl: str, stop: float, out: str) -> str:

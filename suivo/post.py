@@ -270,8 +270,7 @@ def step_figures(t: np.ndarray, vout: np.ndarray, iset: np.ndarray, isink: np.nd
     )
     for where, t0, t1, load in windows:
         check_load(where, m.window_mean(t, iset, *held(t, iset, load, t1, US)), load)
-        cols = {"vout": vout, "isink": isink} if iref is None else {"vout": vout, "iref": iref, "isink": isink}
-        w = means(t, t0, t1, **cols)
+        w = means(t, t0, t1, vout=vout, isink=isink, **({} if iref is None else {"iref": iref}))
         check_alive(where, iset=load, **w)
 
     drops, rises, settles = [], [], []

@@ -167,7 +167,8 @@ not built yet; CI prints it.
 - benches/: plain ngspice decks, one a bench (main, dc, loop, step, step0,
   psrr, startup, enable, brownout, dip, iq, bias_start, and core for the
   core alone). common.inc holds the transistor sink and the off-state
-  nodesets. dip.sp is typed out by dip_deck.py.
+  nodesets, and step_load.inc the load step's stimulus, which the model
+  bench shares. dip.sp is typed out by dip_deck.py.
 - suivo/: the measurement package. `python3 -m suivo.post BENCH` reads what a
   deck wrote and prints its figures, and prints nothing and fails on missing,
   garbled or dead-regulator data, or on a record at the wrong load.
