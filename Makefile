@@ -7,6 +7,7 @@
 #   make sim BENCH=loop CORNER=ss_cold   one bench at one corner while designing
 #   make crossings       shortest benches at the crossings of the ranges (outside CI),
 #                        recorded in sweeps/crossings.txt, failures too
+#   make crossings-step  step and step0 alone there, recorded in sweeps/crossings_step.txt
 #   make plots           the datasheet's plots (doc/img/*.png) from runs at tt
 #   make layout          the drawn core (build/gds/ldo_core.gds, doc/img/ldo_core.png)
 #   make model           the Verilog-A model, compiled by OpenVAF (build/model/ldo.osdi)
@@ -23,7 +24,7 @@ CONFIG := signoff/ldo.toml
 BENCH ?= main
 CORNER ?= tt
 
-.PHONY: all main deps test check sim plots crossings layout model model-cards model-map model-burst clean
+.PHONY: all main deps test check sim plots crossings crossings-step layout model model-cards model-map model-burst clean
 
 all: main
 
@@ -54,6 +55,11 @@ crossings: deps layout model
 	  for b in bias_start main startup step step0 brownout dip; do signoff sim sweeps/crossings.toml $$b; echo "exit $$?"; done; \
 	  signoff sim sweeps/crossings.toml loop --at iload=$(LOADS); echo "exit $$?"; } 2>&1 | tee sweeps/crossings.txt
 
+# the light-load recovery's benches alone at the crossings (outside CI)
+crossings-step: deps layout model
+	{ echo "# make crossings-step: signoff sim sweeps/crossings.toml BENCH for step and step0, extracted core, every crossing corner"; \
+	  for b in step step0; do signoff sim sweeps/crossings.toml $$b; echo "exit $$?"; done; } 2>&1 | tee sweeps/crossings_step.txt
+
 plots: deps layout model
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	for b in step psrr startup; do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
@@ -67,10 +73,14 @@ plots: deps layout model
 	$(PYTHON) doc/plots.py
 
 # KLayout keeps its settings under HOME; give it its own under build so that
-# it runs with an empty HOME as well.
+# it runs with an empty HOME as well. The kit's PCell library writes and
+# deletes fixed files (NAME_code_pre.py) in the temporary folder as it loads,
+# so two builds at once would collide there (review P5): TMPDIR gives each
+# tree a temporary folder of its own under build.
 layout:
-	mkdir -p build/gds build/klayout
+	mkdir -p build/gds build/klayout build/tmp
 	HOME=$(CURDIR)/build/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout \
+	TMPDIR=$(CURDIR)/build/tmp \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	klayout -zz -r layout/ldo_core.py
 

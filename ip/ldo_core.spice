@@ -3,11 +3,12 @@
 * break the wire feeding Cc and the divider.
 .include ldo_ea.spice
 .include ldo_pushpull.spice
+.include ldo_sink.spice
 .subckt ldo_core VDD VSS VREFF VFB VOUT VOUTC G1 ENH BGOOD VBP VBN VBNC
 
 * AMPLIFIER STAGES
 XEA   VDD VSS VREFF VFB V1 VM VCB VBP VBN VBNC ldo_ea
-XPP   VDD VSS V1 VM G1 VBNC ldo_pushpull
+XPP   VDD VSS V1 VM G1 N18 VBNC ldo_pushpull
 *
 * Auxiliary pass device MP2: carries the whole load at light load and the
 * divider's 11-12 uA at zero load (F2). 200u/0.4u: weak inversion at zero
@@ -25,12 +26,20 @@ XCC   VOUTC VCB cap_cmim w=45u l=45u
 * pair at the mode change; larger values slow G1 on the falling load edge
 * (overshoot and settling grow) for no gain in margin.
 XCQ   G1 VM cap_cmim w=8u l=8u
+* Cn 0.18 pF from G1 into VCB: G1's swing puts a charge into VM through Cq
+* and M19's gate-drain capacitance, which M17 copies into V1; the same
+* charge into VCB takes it back out through M15. Without it the locked
+* step's VOUT held 23 mV high at ss_cold until G1 was back at VDD.
+XCN   G1 VCB cap_cmim w=11u l=11u
 * Cm 5.4 pF with Rm 1.2 kOhm from G1 to VOUT: nested Miller around MP1. At
 * heavy load it turns the MP1 path of the fast loop through Cc into a
 * single integrator (G1 follows VOUT above 1 MHz), which gives that loop
 * its margin; Rm's zero lies near 25 MHz.
 XCM   G1 NCM cap_cmim w=60u l=60u
 XRM   NCM VOUT VSS rppd w=2u l=9u b=0   ; 4.5 squares, 1.17 kOhm of body: its two heads add 35 Ohm (3%)
+*
+* LIGHT-LOAD RECOVERY
+XSINK VDD VSS VOUT N18 VFB VREFF ENH BGOOD VBP ldo_sink
 *
 * Power-down pull-ups: V1 and G1 held at VDD (MP1, MP2 off) while ENH is low
 * or the bias is not up.

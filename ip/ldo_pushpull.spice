@@ -18,7 +18,7 @@
 * passes M19's saturation current, 3 x 12.5 uA = 37 uA: I(MP2) about
 * 0.4 mA (inside 0.3-3 mA). Heavy load: M21 pulls G1 down and MP1 takes the
 * load; MP2 stays near 0.4 mA as the feedforward path from V1 to VOUT.
-.subckt ldo_pushpull VDD VSS V1 VM G1 VBNC
+.subckt ldo_pushpull VDD VSS V1 VM G1 N18 VBNC
 * Replica of MP2 (200u/0.4u) at 1/10: same L and VSG, so its current
 * tracks MP2's and the pull-down on G1 grows with the load that MP2 carries
 * (F5): several hundred uA while MP2 carries a load step.

@@ -9,6 +9,12 @@
 # source, drain and gate rises on Metal1 to the track of its net. Nets that
 # leave a row meet on vertical Metal3 spines in the channel: NMOS tracks reach
 # them on Metal2, PMOS tracks and capacitor straps on Metal4.
+#
+# The light-load recovery block (ldo_sink) lies in a band above
+# those circuits: two more NMOS rows on top of the NMOS column, the
+# comparator pair's own well and a VDD well above the input pair, and their
+# capacitors at the top of the capacitor column. Their nets take the lanes
+# of the channel that the nets below leave free above them.
 import math
 import os
 
@@ -20,8 +26,8 @@ LYP = os.path.join(os.environ["PDK_ROOT"],
                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 PORTS = "VDD VSS VREFF VFB VOUT VOUTC G1 ENH BGOOD VBP VBN VBNC".split()
-# VBN reaches no device in the core now that its capacitor is gone. It keeps
-# a short spine with its pin so that the port list stays as the regulator's.
+# VBN reaches no device in the core. It keeps a short spine with its pin so
+# that the port list stays as the regulator's.
 PIN_ONLY = ["VBN"]
 WIDE = {"VDD": 1.0, "VSS": 1.0, "VOUT": 1.0}     # track widths; others 0.5
 SPINE_WIDE = {"VDD": 2.0, "VSS": 2.0, "VOUT": 1.0}
@@ -111,19 +117,157 @@ PAIR_ROWS = [
     ]),
 ]
 
+# LIGHT-LOAD RECOVERY (XSINK: ip/ldo_sink.spice)
+# Each device once, as in its netlist: kind, drain gate source, w and l in
+# um, fingers. A size is changed here and nowhere else: chain() below builds
+# the PCells from these numbers.
+
+DEV = {
+    # ldo_sink: holding path
+    "XMCS": ("n", "SI N18 VSS", 0.5, 1, 1),
+    "XMRS": ("p", "SI VBP VDD", 0.7, 8, 1),
+    "XMSS": ("n", "VOUT SI NSD", 80, 1, 4),
+    # fast path
+    "XMCF": ("n", "SX N18 VSS", 4, 1, 1),
+    "XMRF": ("p", "SX VBP VDD", 0.4, 2, 1),
+    "XMDX": ("n", "SX SX VSS", 0.5, 0.5, 1),
+    "XMK1": ("n", "SP SX VSS", 5, 0.5, 1),
+    "XMDP": ("p", "SP SP VDD", 0.5, 0.5, 1),
+    "XMK2": ("p", "SN SP VDD", 5, 0.5, 1),
+    "XMDN": ("n", "SN SN VSS", 1, 0.5, 1),
+    "XMSK": ("n", "VOUT SN VSS", 8, 0.5, 1),
+    "XMKI": ("p", "SI SP VDD", 4, 0.5, 1),
+    # enable
+    "XCT": ("p", "CT VBP VDD", 1, 4, 1),
+    "XCE": ("p", "CS EQ CT", 1, 0.45, 1),
+    "XCA": ("p", "CO VFB CS", 8, 1, 2),         # in the well tied to CS
+    "XCB": ("p", "CB VREFF CS", 4, 1, 1),       # in the well tied to CS
+    "XCM": ("n", "CB CB VSS", 1, 2, 1),
+    "XCO": ("n", "CO CB VSS", 1, 2, 1),
+    "XCK": ("n", "CO EQ VSS", 0.5, 0.45, 1),
+    "XI1P": ("p", "COB CO VDD", 0.5, 2, 1),
+    "XI1N": ("n", "COB CO VSS", 0.5, 2, 1),
+    "XI2P": ("p", "ES COB VDD", 0.5, 0.45, 1),
+    "XI2N": ("n", "ES COB VSS", 0.5, 0.45, 1),
+    "XLN1": ("n", "EQB ENH LN1", 0.5, 0.45, 1),
+    "XLN2": ("n", "LN1 BGOOD LN2", 0.5, 0.45, 1),
+    "XLN3": ("n", "LN2 ES VSS", 0.5, 0.45, 1),
+    "XLN4": ("n", "LN2 EQ VSS", 0.5, 0.45, 1),
+    "XLP1": ("p", "EQB ENH VDD", 0.5, 0.45, 1),
+    "XLP2": ("p", "EQB BGOOD VDD", 0.5, 0.45, 1),
+    "XLP3": ("p", "EQB ES LP3", 0.5, 0.45, 1),
+    "XLP4": ("p", "LP3 EQ VDD", 0.5, 0.45, 1),
+    "XI3P": ("p", "EQ EQB VDD", 0.5, 0.45, 1),
+    "XI3N": ("n", "EQ EQB VSS", 0.5, 0.45, 1),
+    # off while not enabled
+    "XSX": ("n", "SX EQB VSS", 0.5, 0.45, 1),
+    "XSN": ("n", "SN EQB VSS", 1, 0.45, 1),
+    "XSI": ("n", "SI EQB VSS", 1, 0.45, 1),
+}
+DUMMY = "dummy"
+
+
+def chain(*names):
+    """Devices of DEV side by side in as few PCells as their sizes allow. A
+    device joins the PCell before it if its fingers have that PCell's width
+    and length and one of its ends is that PCell's last stripe; a new PCell
+    is turned so that it ends on a net of the device after it. DUMMY adds a
+    finger at that end, tied to the stripe there (a shorted dummy)."""
+    devs = [n for n in names if n != DUMMY]
+    kinds = {DEV[n][0] for n in devs}
+    assert len(kinds) == 1, f"chain {names}: NMOS and PMOS mixed"
+    segs, cur, front = [], None, False
+    for k, name in enumerate(names):
+        if name == DUMMY:
+            if cur is None:
+                front = True
+            else:
+                cur["gates"].append(cur["stripes"][-1])
+                cur["stripes"].append(cur["stripes"][-1])
+            continue
+        kind, nets, w, l, ng = DEV[name]
+        d, g, s = nets.split()
+        ws = w / ng
+        assert abs(ws * 200 - round(ws * 200)) < 1e-6, f"{name}: finger width {ws} um is off the 5 nm grid"
+
+        def run(start):
+            other = d if start == s else s
+            return [g] * ng, [start if i % 2 == 0 else other for i in range(ng + 1)]
+
+        if cur and (cur["ws"], cur["l"]) == (ws, l) and cur["stripes"][-1] in (d, s):
+            gates, stripes = run(cur["stripes"][-1])
+            cur["gates"] += gates
+            cur["stripes"] += stripes[1:]
+            continue
+        after = next((n for n in names[k + 1:] if n != DUMMY), None)
+        start = s
+        if after and run(s)[1][-1] not in DEV[after][1].split()[::2] \
+                and run(d)[1][-1] in DEV[after][1].split()[::2]:
+            start = d
+        gates, stripes = run(start)
+        if front:
+            gates, stripes, front = [stripes[0]] + gates, [stripes[0]] + stripes, False
+        cur = seg(kind, ws, l, (gates, stripes))
+        segs.append(cur)
+    return segs
+
+
+NMOS_ROWS += [
+    # the output devices and the wider ones, the holding sink XMSS at the
+    # channel end (its VOUT and NSD tracks short)
+    dict(name="rec_out", top=["SN", "SI"], bottom=["VSS", "VOUT", "NSD"],
+         segs=chain("XMSK", "XMSS")),
+    # the small ones: enable logic, comparator load, and
+    # the fast path's chain at the channel end
+    dict(name="rec_logic",
+         top=["ENH", "BGOOD", "ES", "EQ", "CB", "CO", "COB", "N18", "SX", "EQB"],
+         bottom=["VSS", "LN1", "LN2", "SI", "SN", "SP"],
+         segs=chain("XLN1", "XLN2", "XLN3", "XLN4", "XCK", "XI2N", "XI3N", "XSX", "XCM", "XCO", "XI1N",
+                    "XMCS", "XSI", "XSN",
+                    "XMDN", "XMCF", "XMDX", "XMK1")),
+]
+
+# The comparator pair side by side, a dummy at each end, in a well tied to CS.
+COMP_ROWS = [
+    dict(name="comp", top=["CO", "CB"], bottom=["CS", "VREFF", "VFB"],
+         segs=chain(DUMMY, "XCA", "XCB", DUMMY)),
+]
+
+# PMOS of the recovery blocks, in a VDD well of their own above the pair's.
+REC_ROWS = [
+    dict(name="rec_p", top=["SP", "VBP"], bottom=["VDD", "SN", "SX", "SI"],
+         segs=chain("XMDP", "XMK2", "XMKI", "XMRF", "XMRS")),
+    dict(name="rec_plogic",
+         top=["EQ", "ES", "ENH", "BGOOD", "EQB", "CO", "COB", "VBP"],
+         bottom=["VDD", "LP3", "CT", "CS"],
+         segs=chain("XI3P", "XLP4", "XLP3", "XLP2", "XLP1",
+                    "XI2P", "XI1P", "XCE", "XCT")),
+]
+
 # Capacitors (cap_cmim, top plate first) and Rm, in the capacitor column.
 CAPS = {
     "CM": dict(w=60, l=60, top="G1", bottom="NCM"),
     "CC": dict(w=45, l=45, top="VOUTC", bottom="VCB"),
     "CQ": dict(w=8, l=8, top="G1", bottom="VM"),
+    "CN": dict(w=11, l=11, top="G1", bottom="VCB"),    # joined to Cq and Cc, no straps
+    "CI": dict(w=45, l=45, top="SI", bottom="VSS"),    # XSINK.XCI
 }
 RM = dict(w=2, l=9, plus="NCM", minus="VOUT")    # one rppd, 4.5 squares
+RD = dict(w=1, l=3.7, plus="VSS", minus="NSD")   # XSINK.XRD, one rhigh
 
 # Spine order in the channel, left to right.
 # The capacitors' nets come first: their straps land on the spines in the
 # PMOS tracks' Metal4, which only crosses spines to the right of its own.
-SPINES = ["VSS", "VOUTC", "VBN", "VCB", "G1", "VM", "VOUT", "VBNC", "N18", "VBS",
+# The recovery blocks' nets that need a lane of their own come after VCB,
+# left of V1, so that of V1's wires only its one NMOS track is longer.
+SPINES = ["VSS", "VOUTC", "VBN", "VCB", "SX", "SP", "CO", "CB",
+          "G1", "VM", "VOUT", "VBNC", "N18", "VBS",
           "FA", "V1", "VFB", "VREFF", "NT", "VBP", "ENH", "BGOOD", "VDD"]
+# The other recovery nets run only in the band above, on the lane of a net
+# that ends below them (checked where the spines are drawn).
+ABOVE = {"SI": "VOUTC", "NSD": "VBS", "SN": "VCB", "CS": "NT",
+         "COB": "VFB", "ES": "VREFF", "EQB": "VBNC", "EQ": "VOUT"}
+LANE_GAP = 1.0       # spine end to spine end in one lane
 
 
 # TECHNOLOGY
@@ -375,6 +519,9 @@ class Group:
 nmos = Group(NMOS_ROWS, tie="VSS", well=False)
 vddwell = Group(VDD_ROWS, tie="VDD", well=True)
 pairwell = Group(PAIR_ROWS, tie="NT", well=True)
+compwell = Group(COMP_ROWS, tie="CS", well=True)
+recwell = Group(REC_ROWS, tie="VDD", well=True)
+PMOS_GROUPS = [vddwell, pairwell, compwell, recwell]
 
 spine_pitch = {n: SPINE_WIDE.get(n, 0.5) for n in SPINES}
 channel_width = sum(spine_pitch.values()) + 0.7 * (len(SPINES) + 1)
@@ -386,9 +533,11 @@ X_STACK = X_CHANNEL + channel_width + 0.5         # PMOS tracks climb to Metal4 
 X_PMOS = X_STACK + 1.5 + TAP + RAIL_CLEAR
 vddwell.draw(X_PMOS, 0.0, -1)
 pairwell.draw(X_PMOS, vddwell.y1 + 5.0, -1)
+compwell.draw(X_PMOS, pairwell.y1 + 5.0, -1)
+recwell.draw(X_PMOS, compwell.y1 + 5.0, -1)
 
 box("ThickGateOx", nmos.x0 - 1.5, -1.5,
-    max(vddwell.x1, pairwell.x1) + 2.0, max(nmos.y1, pairwell.y1) + 1.5)
+    max(g.x1 for g in PMOS_GROUPS) + 2.0, max([nmos.y1] + [g.y1 for g in PMOS_GROUPS]) + 1.5)
 
 # Spines: x of each net in the channel.
 spine_x = {}
@@ -396,7 +545,9 @@ x = X_CHANNEL + 0.7
 for net in SPINES:
     spine_x[net] = x + spine_pitch[net] / 2
     x += spine_pitch[net] + 0.7
-reach = {net: [] for net in SPINES}    # y of every connection on the spine
+for net, host in ABOVE.items():
+    spine_x[net], spine_pitch[net] = spine_x[host], SPINE_WIDE.get(net, 0.5)
+reach = {net: [] for net in spine_x}   # y of every connection on the spine
 for net in PIN_ONLY:
     reach[net] = [0.0, 2.0]
 
@@ -411,7 +562,7 @@ for r in nmos.rows:
 
 # PMOS tracks climb to Metal4 at X_STACK and run on to their spine.
 pmos_stubs = []
-for g in (vddwell, pairwell):
+for g in PMOS_GROUPS:
     for r in g.rows:
         for t in r.tracks:
             t["xmin"] = min(t["xmin"], X_STACK - 0.3)
@@ -426,20 +577,34 @@ for g in (vddwell, pairwell):
 
 # CAPACITORS AND RM
 
-X_CAPS = max(vddwell.x1, pairwell.x1) + 1.0 + 6.0     # MIM left edge of Cc and Cm
+X_CAPS = max(g.x1 for g in PMOS_GROUPS) + 1.0 + 6.0  # MIM left edge of Cc and Cm
 straps = []                                           # y of Metal4 straps
+
+
+QUIET = ["V1", "VCB", "VFB"]     # straps pass clear of their wires where they can
 
 
 def free_slot(lo, hi, net):
     """A strap height in lo..hi whose landing on the spine of `net` clears
-    the PMOS tracks' Metal4 and the straps already drawn."""
-    y = lo
-    while y <= hi:
-        if all(abs(y - sy) >= (w + STRAP) / 2 + 0.3 for n, sy, w in pmos_stubs
-               if spine_x[n] <= spine_x[net]) and all(abs(y - s) >= 1.5 for s in straps):
-            straps.append(y)
-            return y
-        y = snap(y + 0.1)
+    the PMOS tracks' Metal4 and the straps already drawn; the lowest one
+    that crosses no spine of QUIET in the channel and passes its PMOS tracks
+    3 um away or more, if there is one."""
+    def free(y):
+        return all(abs(y - sy) >= (w + STRAP) / 2 + 0.3 for n, sy, w in pmos_stubs
+                   if spine_x[n] <= spine_x[net]) and all(abs(y - s) >= 1.5 for s in straps)
+
+    def off_quiet(y):
+        return all(not reach[q] or not min(reach[q]) - 1.0 <= y <= max(reach[q]) + 1.0
+                   for q in QUIET if spine_x[q] > spine_x[net]) \
+            and all(abs(y - sy) >= 3.0 for n, sy, w in pmos_stubs if n in QUIET)
+
+    for test in (lambda y: free(y) and off_quiet(y), free):
+        y = lo
+        while y <= hi:
+            if test(y):
+                straps.append(y)
+                return y
+            y = snap(y + 0.1)
     raise RuntimeError(f"ldo_core.py: no free strap for {net} between {lo:.2f} and {hi:.2f}")
 
 
@@ -481,32 +646,69 @@ cmim("CM", X_CAPS, CC["l"] + 0.6 + 3.0 + 0.6)
 X_SUB = X_CAPS + CC["w"] + 6.5                       # small parts beside Cc
 cmim("CQ", X_SUB, 0.0)
 
-# Rm: rppd upright under Cm; its upper head rises to Cm's bottom plate.
+# Cn beside Cc, above Cq. It has no straps: its bottom plate overlaps Cc's
+# on Metal5 and its top plate joins Cq's on TopMetal1, so that neither VCB
+# nor G1 gets a wire across the PMOS column for it.
+CN, CQ = CAPS["CN"], CAPS["CQ"]
+xn, yn = CC["box"][2] + 1.0, CQ["box"][3] + 4.0
+place("cmim", {"w": f"{CN['w']:g}u", "l": f"{CN['l']:g}u"}, xn, yn)
+CN["box"] = (xn, yn, xn + CN["w"], yn + CN["l"])
+tx0, tx1 = max(CQ["box"][0], xn) + 0.46, min(CQ["box"][2], CN["box"][2]) - 0.46
+assert tx1 - tx0 >= 3.0, "ldo_core.py: Cn and Cq overlap too little for their TopMetal1 bridge"
+box("TopMetal1", (tx0 + tx1) / 2 - 1.5, CQ["box"][3] - 1.0, (tx0 + tx1) / 2 + 1.5, yn + 1.0)
+
+# Rm: rppd upright under Cm; its upper head rises to Cm's bottom plate, its
+# lower head's Metal3 passes right of Cn down to the strap.
 rm_y = CM["box"][1] - 0.6 - 2.0 - 9.43 - 0.5
 place("rppd", {"w": f"{RM['w']:g}u", "l": f"{RM['l']:g}u", "b": "0"}, X_SUB + 2.0, rm_y)
 head_x = X_SUB + 2.0 + RM["w"] / 2
 stack(head_x, rm_y + 9.28, "Metal1", "Metal5", 3, 1)
 box("Metal5", head_x - 0.6, rm_y + 9.28, head_x + 0.6, CM["box"][1])
 stack(head_x, rm_y - 0.28, "Metal1", "Metal3", 3, 1)
-y_rm = free_slot(CAPS["CQ"]["box"][3] + 2.0, rm_y - 1.0, RM["minus"])
-box("Metal3", head_x - 0.3, min(y_rm, rm_y - 0.28) - 0.3, head_x + 0.3, max(y_rm, rm_y - 0.28) + 0.3)
-cuts("Via3", head_x, y_rm)
-strap(RM["minus"], y_rm, head_x + 0.3)
+y_rm = free_slot(CQ["box"][3] + 2.0, rm_y - 1.0, RM["minus"])
+x_rm = max(head_x, CN["box"][2] + 0.6 + 0.9)
+box("Metal3", head_x - 0.3, rm_y - 0.28 - 0.3, x_rm + 0.3, rm_y - 0.28 + 0.3)
+box("Metal3", x_rm - 0.3, min(y_rm, rm_y - 0.28) - 0.3, x_rm + 0.3, max(y_rm, rm_y - 0.28) + 0.3)
+cuts("Via3", x_rm, y_rm)
+strap(RM["minus"], y_rm, x_rm + 0.3)
+
+# Ci of the holding sink above Cm, and XRD (rhigh) upright in the gap
+# between them near Ci's right edge: its upper head rises to Ci's bottom
+# plate (VSS) on Metal5, as Rm's to Cm's, and its lower head takes a strap
+# to the spine of NSD.
+CI = CAPS["CI"]
+rd_room = 0.6 + 2.0 + RD["l"] + 0.43 + 0.5 + 0.28 + 4.0
+cmim("CI", X_CAPS, CM["box"][3] + 0.6 + 3.0 + 0.6 + rd_room)
+rd_x = X_CAPS + CI["w"] - 6.5 - RD["w"]
+rd_y = CI["box"][1] - 0.6 - 2.0 - (RD["l"] + 0.43) - 0.5
+place("rhigh", {"w": f"{RD['w']:g}u", "l": f"{RD['l']:g}u", "b": "0"}, rd_x, rd_y)
+rd_head_x = rd_x + RD["w"] / 2
+rd_cuts = max(1, int((RD["w"] - 0.3) / 0.41) + 1)       # Via1s across the head
+stack(rd_head_x, rd_y + RD["l"] + 0.28, "Metal1", "Metal5", rd_cuts, 1)
+box("Metal5", rd_head_x - 0.6, rd_y + RD["l"] + 0.28, rd_head_x + 0.6, CI["box"][1])
+stack(rd_head_x, rd_y - 0.28, "Metal1", "Metal3", rd_cuts, 1)
+y_rd = free_slot(CM["box"][3] + 1.0, rd_y - 1.0, RD["minus"])
+box("Metal3", rd_head_x - 0.3, min(y_rd, rd_y - 0.28) - 0.3, rd_head_x + 0.3, max(y_rd, rd_y - 0.28) + 0.3)
+cuts("Via3", rd_head_x, y_rd)
+strap(RD["minus"], y_rd, rd_head_x + 0.3)
 
 # SPINES AND PORTS
 
-y_lo = min(nmos.y0, vddwell.y0)
-y_hi = max(nmos.y1, pairwell.y1, CM["box"][3])
-for net in SPINES:
+for net in SPINES + list(ABOVE):
     ys = reach[net]
     assert ys, f"spine {net} has no connection"
     w = spine_pitch[net]
     box("Metal3", spine_x[net] - w / 2, min(ys) - 0.5, spine_x[net] + w / 2, max(ys) + 0.5)
     if net in PORTS:
         label("Metal3.pin", net, spine_x[net], (min(ys) + max(ys)) / 2, w, 1.0)
+for net, host in ABOVE.items():
+    gap = (min(reach[net]) - 0.5) - (max(reach[host]) + 0.5)
+    assert gap >= LANE_GAP, f"lane of {host}: {net} starts {gap:.2f} um above its end, under {LANE_GAP} um"
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
-ly.write(GDS)
+options = pya.SaveLayoutOptions()
+options.gds2_write_timestamps = False     # no dates: the same script writes the same file
+ly.write(GDS, options)
 
 # REPORT
 # Margins to two of the kit's rules, from the shapes drawn here. The kit's
