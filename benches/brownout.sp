@@ -10,7 +10,8 @@ brownout: Suivo LDO, supply brown-out 1.6 -> 1.2 -> 1.6 V at no load and under 2
 * Writes brownout_0ma.dat (XD) and brownout_20ma.dat (XE), each time, then
 * vout iref vdd, and for XE also isink and iset (20e-3). Reference windows:
 * the last 2 us of each file, where each copy must be alive. vout_peak_v is
-* the highest VOUT over both files; peak_0ma_v and peak_20ma_v each copy's.
+* the highest VOUT over both files; peak_0ma_v and peak_20ma_v each copy's;
+* vout_min_0a_v is XD's lowest VOUT from the start of the supply's fall on.
 *
 * signoff supplies the models, temperature, {vref} {ven} and the cells;
 * ip/ldo.spice is the top level.

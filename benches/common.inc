@@ -1,5 +1,6 @@
-* Shared by the benches: the transistor sink and the off-state guess of an ldo
-* instance Xdut (EN low at t = 0). A deck sets .param offstate=1 to take the guess.
+* Shared by the benches: the transistor sink and source, and the off-state
+* guess of an ldo instance Xdut (EN low at t = 0). A deck sets .param
+* offstate=1 to take the guess.
 
 * Bench load (F7): a 1:1 sg13_hv_nmos current mirror, both devices
 * w=1000u l=1u ng=20 (20 uA/um at 20 mA, VGS 1.2-1.33 V at the corners).
@@ -28,6 +29,25 @@ CG   G 0 10p
 RG   G 0 1G
 BCL  G 0 I = max(v(G) - 2.0, 0) + min(v(G), 0)
 .ends bench_sink
+
+* Sourcing bench load: the same exact-copy servo on a 1:1 sg13_hv_pmos
+* mirror from S (VDD), both devices w=200u l=2u ng=20, for loads up to
+* 0.1 mA. XMO stays saturated with D up to S - 0.3 V at 1.6 V (with its
+* gate held, 0.3% less current there than at 1.2 V at 50 uA and 0.6% at
+* 0.1 mA, ss_cold and ss_hot). The programmed current is drawn out of G,
+* so that a setting of -I sources I into D: CG integrates it plus XMI's
+* current (FMI). RG holds the mirror off with no programmed current, and
+* BCL keeps VSG within 0..2 V.
+.subckt bench_source D G S
+XMO  D  G S S sg13_hv_pmos w=200u l=2u ng=20
+EDI  DI 0 D 0 1
+VMI  DM DI 0
+XMI  DM G S S sg13_hv_pmos w=200u l=2u ng=20
+FMI  0 G VMI 1
+CG   G S 10p
+RG   G S 1G
+BCL  G S I = max(v(G, S), 0) + min(v(G, S) + 2.0, 0)
+.ends bench_source
 
 * OFF-STATE GUESS
 * Without it the operating point fails at some corners and ngspice falls

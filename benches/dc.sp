@@ -6,12 +6,14 @@ dc: Suivo LDO, output error over a slow 0 -> 20 mA ramp of the sink load
 * is slowest), then to 20 mA by 130 us (0.32 mA/us), and holds
 * to the end of the record at 140 us.
 *
-* Writes dc.dat (time, then vout isink iset iref g1):
+* Writes dc.dat (time, then vout isink iset iref g1 idd):
 *   vout   V(VOUT)
 *   isink  the sink's real current, from the meter in series with its drain
 *   iset   the programmed sink current, 0 -> 20e-3
 *   iref   drain current of the bias reference-branch NMOS (XMR)
 *   g1     V(G1), the main pass gate
+*   idd    the supply current, positive into the regulator (EN and VREF
+*          draw from their own sources): idd - isink is the ground current
 * Windows: the ramp starts at the last sample where iset is within 0.1% of
 * 20 mA of 0. Alive: the last 2 us before the ramp starts (28-30 us, iset
 * = 0, no sink check); the sink check (|isink - iset| <= 2%) on the last
@@ -53,7 +55,7 @@ VSET  NSET NG 0
 VISNK VOUT NSK 0
 XSINK NSK NG bench_sink
 
-.save v(vout) i(visnk) i(vset) v(xdut.xl.g1) @n.xdut.xl.xbias.xmr.nsg13_hv_nmos[ids]
+.save v(vout) i(visnk) i(vset) v(xdut.xl.g1) @n.xdut.xl.xbias.xmr.nsg13_hv_nmos[ids] i(vdd)
 
 .control
 set num_threads=1
@@ -65,7 +67,8 @@ let isink = i(visnk)
 let iset = i(vset)
 let iref = @n.xdut.xl.xbias.xmr.nsg13_hv_nmos[ids]
 let g1 = v(xdut.xl.g1)
-wrdata dc.dat vout isink iset iref g1
+let idd = -i(vdd)
+wrdata dc.dat vout isink iset iref g1 idd
 .endc
 
 .end

@@ -36,7 +36,8 @@ dip: Suivo LDO, fast supply dips from 1.6 V, at no load and under 20 mA
 * then vout iref vdd, and for XE also isink and iset (20e-3). Reference
 * windows: the last 2 us of each file, where each copy must be alive.
 * vout_peak_v is the highest VOUT over all four files, then each copy's
-* peak.
+* peak; vout_min_0a_v is the lowest VOUT of XA, XB and XC from the start of
+* the supply's fall on.
 *
 * signoff supplies the models, temperature, {vref} {ven} and the cells;
 * ip/ldo.spice is the top level.

@@ -23,21 +23,25 @@ loop: Suivo LDO, loop gain at two break points (Middlebrook double injection)
 * loads) to 1 GHz.
 *
 * Load: the sink at {iload} (the row's load point); at iload = 0 there is
-* no sink at all, and isink and iset are written as 0.
+* no load at all, and isink and iset are written as 0. A negative {iload}
+* is the bench source, sourcing -iload into VOUT (isink and iset are then
+* negative).
 *
 * Writes loop_op.dat (after op; its first column is arbitrary):
 *   vout   V(VOUT)
 *   iref   drain current of the bias reference-branch NMOS (XMR)
-*   isink  the sink's real current (0 with no sink)
-*   iset   the programmed sink current, {iload}
-*   i_mp2  MP2's drain current, positive: the divider's and the sink's less MP1's
+*   isink  the load's real current (0 with no load)
+*   iset   the programmed load current, {iload}
+*   i_mp2  the divider's and the load's current less MP1's: MP2's drain
+*          current less that of the core's own sink
 * and loop.dat: frequency t1_re t1_im t2_re t2_im (T of break 1 and 2).
-* The post script checks the regulator alive at this operating point
-* (VOUT within 3%, iref >= 0.5 uA, isink within 2% of iset where iset > 0),
-* then prints pm1_deg, pm2_deg (180 + the phase of T, unwrapped from the
-* lowest frequency, least over each break's |T| = 1 crossings), pm_deg (the
-* lesser), ugf_hz (break 1's first crossing), gm_db (at the -180 deg
-* crossings, where there are any) and i_mp2_ua.
+* The post script checks iset against the row's load and the regulator
+* alive at this operating point (VOUT within 3%, iref >= 0.5 uA, isink
+* within 2% of iset where iset is not 0), then prints pm1_deg, pm2_deg
+* (180 + the phase of T, unwrapped from the lowest frequency, least over
+* each break's |T| = 1 crossings), pm_deg (the lesser), ugf_hz (break 1's
+* first crossing), gm_db (at the -180 deg crossings, where there are any)
+* and i_mp2_ua.
 *
 * signoff supplies the models, temperature, {vdd} {vref} {ven} {iload} and
 * the cells; ip/ldo.spice is the top level.
@@ -98,14 +102,28 @@ IB2  0 VSNS dc 0 ac 0
 * change and 1 V lower at 20 mA.
 .nodeset v(xdut.g1)={vdd-0.6-20*iload}
 
-* The sink at {iload}, only where it is above 0. VSET reads the programmed
-* current (iset); VISNK reads the sink's real current (isink).
+* The sink at {iload} where it is above 0, the source below 0. VSET reads
+* the programmed current (iset); VISNK reads the load's real current
+* (isink).
 .csparam iload={iload}
 .if (iload > 0)
 ISET  0 NSET {iload}
 VSET  NSET NG 0
 VISNK VOUT NSK 0
 XSINK NSK NG bench_sink
+.elseif (iload < 0)
+* The source comes on about 14 us after BGOOD rises (RC of 20 us), once the
+* soft start has caught up: present through the start-up of the transient
+* op, it holds VOUT above 3 x the soft start and the sink's enable never
+* sets (failures item 41). A smooth turn-on, so that the transient op
+* takes no step.
+BDLY  NDLYS 0 V = v(xdut.bgood)
+RDLY  NDLYS NDLY 1Meg
+CDLY  NDLY 0 20p
+BSET  0 NSET I = {iload} * (0.5 + 0.5 * tanh((v(ndly) - 0.5 * v(vdd)) / (0.05 * v(vdd))))
+VSET  NSET NG 0
+VISNK VOUT NSK 0
+XSRC  NSK NG VDD bench_source
 .endif
 
 .control
@@ -123,7 +141,7 @@ optran 0 0 0 100n 100u 0
 op
 let vout = v(vout)
 let iref = @n.xdut.xbias.xmr.nsg13_hv_nmos[ids]
-if iload > 0
+if iload <> 0
   let isink = i(visnk)
   let iset = i(vset)
 else
@@ -132,7 +150,9 @@ else
 end
 * MP2 lies in the drawn core, whose extracted devices carry no names of
 * their own: its current is what VOUT takes (the divider's, through VB2,
-* and the sink's) less MP1's. The kit's PMOS reports ids positive when it
+* and the load's) less MP1's. The sink inside the core (ldo_sink) also
+* draws from VOUT, so i_mp2 reads low by its current, and below 0 with a
+* large sourcing load. The kit's PMOS reports ids positive when it
 * conducts source to drain.
 let i_mp1 = @n.xdut.xpass.xmp1_0.nsg13_hv_pmos[ids]
 let i_mp1 = i_mp1 + @n.xdut.xpass.xmp1_1.nsg13_hv_pmos[ids]

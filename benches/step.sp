@@ -4,12 +4,13 @@ step: Suivo LDO, load step 0.1 -> 20 -> 0.1 mA from a transistor sink, 1 us edge
 * sink current is 0.1 mA from the start, rises to 20 mA from 20 us to 21 us,
 * falls back to 0.1 mA from 30 us to 31 us; the record ends at 40 us.
 *
-* Writes step.dat (time, then vout iset isink iref g1 i_mp1 i_mp2):
+* Writes step.dat (time, then vout iset isink iref g1 vdd i_mp1 i_mp2):
 *   vout   V(VOUT)
 *   iset   the programmed sink current, 0.1e-3 -> 20e-3 -> 0.1e-3
 *   isink  the sink's real current, from the meter in series with its drain
 *   iref   drain current of the bias reference-branch NMOS (XMR)
 *   g1     V(G1), the main pass gate
+*   vdd    V(VDD)
 *   i_mp1  drain current of the main pass device MP1, the sum of its ten
 *          instances XMP1_0..XMP1_9, positive
 *   i_mp2  the supply current less MP1's: MP2's and the quiescent draw
@@ -23,7 +24,10 @@ step: Suivo LDO, load step 0.1 -> 20 -> 0.1 mA from a transistor sink, 1 us edge
 * outside +-12 mV of the mean VOUT over the last 1 us of its segment (an
 * exit inside that 1 us is an error: not settled); t_dz_ns runs from the
 * rising edge's start until i_mp1 first exceeds 1 mA; i_mp2_peak_ma is the
-* largest i_mp2 from the rising edge on.
+* largest i_mp2 from the rising edge on; g1_return_error_mv is VOUT's
+* distance from the falling edge's settled mean at the first point after
+* that edge's start where G1 is within 50 mV of VDD (an error if there is
+* none).
 *
 * signoff supplies the models, temperature, {vdd} {vref} {ven} and the
 * cells; ip/ldo.spice is the top level.
@@ -38,7 +42,7 @@ Xdut VDD 0 VREF EN VOUT ldo
 .param offstate=1
 .include benches/common.inc
 
-.save v(vout) i(vset) i(visnk) v(xdut.xl.g1)
+.save v(vout) i(vset) i(visnk) v(xdut.xl.g1) v(vdd)
 .save @n.xdut.xl.xbias.xmr.nsg13_hv_nmos[ids]
 .save i(vdd)
 .save @n.xdut.xl.xpass.xmp1_0.nsg13_hv_pmos[ids] @n.xdut.xl.xpass.xmp1_1.nsg13_hv_pmos[ids]
@@ -57,6 +61,7 @@ let iset = i(vset)
 let isink = i(visnk)
 let iref = @n.xdut.xl.xbias.xmr.nsg13_hv_nmos[ids]
 let g1 = v(xdut.xl.g1)
+let vdd = v(vdd)
 * The kit's PMOS reports ids positive when it conducts source to drain.
 let i_mp1 = @n.xdut.xl.xpass.xmp1_0.nsg13_hv_pmos[ids]
 let i_mp1 = i_mp1 + @n.xdut.xl.xpass.xmp1_1.nsg13_hv_pmos[ids]
@@ -72,7 +77,7 @@ let i_mp1 = i_mp1 + @n.xdut.xl.xpass.xmp1_9.nsg13_hv_pmos[ids]
 * their own: i_mp2 is the supply's current less MP1's, which is MP2's plus
 * the other cells' quiescent draw (about 50 uA, under 3% of MP2's peak).
 let i_mp2 = -i(vdd) - i_mp1
-wrdata step.dat vout iset isink iref g1 i_mp1 i_mp2
+wrdata step.dat vout iset isink iref g1 vdd i_mp1 i_mp2
 .endc
 
 .end

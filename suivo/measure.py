@@ -63,10 +63,12 @@ def alive_faults(vout: float | None = None, iref: float | None = None,
     """Why the regulator is not alive, from mean values over its reference window.
 
     Alive means: vout within vout_tol of VOUT_NOM (VOUT_TOL: 1.164..1.236 V),
-    iref at least IREF_MIN, and, where the bench has a sink (isink given),
-    |isink - iset| <= SINK_TOL * iset for iset > 0, or |isink| <= SINK_OFF
-    for iset = 0 (the sink is off; its leakage is let through). Each check
-    applies where its values are given. Returns [] when alive.
+    iref at least IREF_MIN, and, where the bench has a load (isink given),
+    |isink - iset| <= SINK_TOL * |iset| for iset other than 0, or
+    |isink| <= SINK_OFF for iset = 0 (the load is off; its leakage is let
+    through). A negative iset is a load that sources -iset into VOUT, and
+    isink is then negative too. Each check applies where its values are
+    given. Returns [] when alive.
 
     Where a row judges the same VOUT to 3% (main.vout_v, dc.vout_err_pct),
     the post passes vout_tol=VOUT_WIDE (1.08..1.32 V), so that a VOUT 3-10%
@@ -79,8 +81,8 @@ def alive_faults(vout: float | None = None, iref: float | None = None,
             faults.append(f"vout {vout:.4f} V outside {lo:.3f}..{hi:.3f} V")
     if iref is not None and not iref >= IREF_MIN:
         faults.append(f"iref {iref * 1e6:.4g} uA below {IREF_MIN * 1e6:g} uA")
-    if isink is not None and iset is not None and iset > 0:
-        if not abs(isink - iset) <= SINK_TOL * iset:
+    if isink is not None and iset is not None and iset != 0:
+        if not abs(isink - iset) <= SINK_TOL * abs(iset):
             faults.append(f"sink {isink * 1e3:.5g} mA off its setting {iset * 1e3:.5g} mA by more than "
                           f"{SINK_TOL * 100:g}%")
     if isink is not None and iset == 0 and not abs(isink) <= SINK_OFF:
@@ -90,9 +92,9 @@ def alive_faults(vout: float | None = None, iref: float | None = None,
 
 
 def load_faults(iset: float, load: float) -> list[str]:
-    """Why the programmed sink current iset is not the row's load: [] if
-    |iset - load| <= SET_TOL * load + SET_FLOOR (so a load of 0 A means
-    exactly 0 A, to SET_FLOOR)."""
+    """Why the programmed load current iset is not the row's load: [] if
+    |iset - load| <= SET_TOL * |load| + SET_FLOOR (so a load of 0 A means
+    exactly 0 A, to SET_FLOOR; a negative load is a sourcing one)."""
     if abs(iset - load) <= SET_TOL * abs(load) + SET_FLOOR:
         return []
     return [f"iset {iset * 1e3:.5g} mA, the row's load is {load * 1e3:.5g} mA"]
@@ -143,6 +145,44 @@ def step_edges(x: np.ndarray) -> tuple[int, int]:
     if np.any(np.abs(x[fall + back[0]:] - lo) > tol):
         raise Undecidable("more than two edges")
     return rise, fall
+
+
+def staircase_edges(x: np.ndarray, levels: list[float]) -> list[int]:
+    """Start indices of the edges of a staircase through ``levels`` in order.
+
+    x starts at levels[0] and ends holding levels[-1]. The edge from
+    levels[k] to levels[k + 1] starts at the last sample within EDGE_TOL of
+    that edge's size of levels[k], searched from where x first comes within
+    that band. Raises Undecidable if x misses a level, or leaves the last one.
+    """
+    edges: list[int] = []
+    i = 0
+    for k in range(len(levels) - 1):
+        level, size = levels[k], levels[k + 1] - levels[k]
+        near = np.nonzero(np.abs(x[i:] - level) <= EDGE_TOL * abs(size))[0]
+        if near.size == 0 or (k == 0 and near[0] != 0):
+            raise Undecidable(f"level {k + 1}, {level:.4g}, not reached")
+        try:
+            edges.append(edge_start(x, level, size, i + int(near[0])))
+        except Undecidable:
+            raise Undecidable(f"no edge from level {k + 1}, {level:.4g}, to {levels[k + 1]:.4g}") from None
+        i = edges[-1] + 1
+    level, tol = levels[-1], EDGE_TOL * abs(levels[-1] - levels[-2])
+    near = np.nonzero(np.abs(x[i:] - level) <= tol)[0]
+    if near.size == 0:
+        raise Undecidable(f"last level, {level:.4g}, not reached")
+    if np.any(np.abs(x[i + int(near[0]):] - level) > tol):
+        raise Undecidable(f"leaves the last level, {level:.4g}, before the end")
+    return edges
+
+
+def fall_start(x: np.ndarray) -> int:
+    """Index of the start of x's first fall from its first value: the last
+    sample within EDGE_TOL of the fall's depth (x[0] - min x) of x[0]."""
+    depth = float(x[0] - np.min(x))
+    if not depth > 0:
+        raise Undecidable("never falls below its first value")
+    return edge_start(x, float(x[0]), depth)
 
 
 def excursions(t: np.ndarray, v: np.ndarray, t0: float, t1: float, v_pre: float) -> tuple[float, float]:

@@ -18,38 +18,50 @@ itself, in main and dc), mean iref >= 0.5 uA and, where the bench has a sink,
 mean isink within 2% of the row's load, or under 10 uA where that load is
 0 A, all over the window (suivo.measure.alive_faults). Load: the mean
 programmed current iset within 0.5% of the row's load, or exactly 0 A
-(suivo.measure.load_faults).
+(suivo.measure.load_faults). A negative load sources current into VOUT.
 
 Benches, files and figures (times in seconds in the files):
 
 main        main.dat: time vout iref isink iset. Window (load, alive and
             figure): last 2 us, at 10 mA. vout_v: mean vout there.
-dc          dc.dat: time vout isink iset iref g1. iset holds 0, ramps, holds.
-            Load: iset exactly 0 A and the sink off over the 2 us before
-            iset last leaves 0 A (see held). Alive: the 2 us before the
+dc          dc.dat: time vout isink iset iref g1 idd. iset holds 0, ramps,
+            holds. Load: iset exactly 0 A and the sink off over the 2 us
+            before iset last leaves 0 A (see held). Alive: the 2 us before the
             ramp's edge (where iset leaves 0.1% of its top), and the last
             2 us, at 20 mA. Over [ramp edge, end]: vout_err_pct,
             max |vout - 1.2| / 1.2 * 100; g1_min_v, min g1.
             load_reg_mv_per_ma: |vout(start window) - vout(end window)| in mV
-            over mean iset in the end window in mA, a magnitude.
+            over mean iset in the end window in mA, a magnitude. idd (for
+            the ground current's plot) must exceed isink in the end window.
 loop        loop.dat: frequency t1_re t1_im t2_re t2_im (two loop gains);
-            loop_op.dat: vout iref isink iset i_mp2 (isink needed if iset > 0).
-            Alive: at the op point. pm1_deg, pm2_deg: least phase margin over
-            the unity crossings of each; pm_deg: the lesser; ugf_hz: first
-            unity crossing of T1; gm_db: least gain margin over both at the
-            -180 deg crossings (omitted with a note on stderr when there is
-            none); i_mp2_ua.
-step, step0 step.dat: time vout iset isink iref i_mp1 i_mp2. Edges from iset
-            (suivo.measure.step_edges). Load and alive: the 1 us before the
-            rising edge and the last 1 us of the record at the low level
-            (0.1 mA for step, exactly 0 A with the sink off for step0),
-            and the last 1 us before the falling edge at 20 mA (the load
+            loop_op.dat: vout iref isink iset i_mp2 (isink needed if iset is
+            not 0). Load: iset against SIGNOFF_ILOAD, the row's load, which
+            must be set. Alive: at the op point. pm1_deg, pm2_deg: least
+            phase margin over the unity crossings of each; pm_deg: the
+            lesser; ugf_hz: first unity crossing of T1; gm_db: least gain
+            margin over both at the -180 deg crossings (omitted with a note
+            on stderr when there is none); i_mp2_ua.
+step, step0 step.dat: time vout iset isink iref g1 vdd i_mp1 i_mp2. Edges
+            from iset (suivo.measure.step_edges). Load and alive: the 1 us
+            before the rising edge and the last 1 us of the record at the
+            low level (0.1 mA for step, exactly 0 A with the sink off for
+            step0), and the last 1 us before the falling edge at 20 mA (the load
             over each window up to its last sample at the load, see held).
             undershoot_mv, overshoot_mv: worst over both edges, against the
             mean of the 1 us before each edge; settle_us twice (rising edge,
             then falling), +-12 mV around the mean of the last 1 us of each
             edge's segment; t_dz_ns: rising edge start to i_mp1 > 1 mA;
-            i_mp2_peak_ma: max i_mp2 from the rising edge on.
+            i_mp2_peak_ma: max i_mp2 from the rising edge on;
+            g1_return_error_mv: |vout - the falling segment's final mean|
+            where g1 first comes within 50 mV of vdd after the falling edge.
+rebound     rebound.dat: time vout iset isink iref. iset climbs from 0, 0.1, 1
+            and 5 mA to 20 mA in turn (suivo.measure.staircase_edges). Load,
+            alive and settled (+-12 mV): the last 1 us of every level.
+            rebound_mv: max over the rising edges of max vout up to the next
+            edge less the mean of the 1 us before the edge.
+source      source.dat: time vout iset isink iref, iset 0, -20 uA, -50 uA in
+            turn. vout_v for each: the mean over its last 2 us, where load
+            and alive are checked (VOUT to 10%).
 psrr        psrr.dat: frequency vout_re vout_im vdd_re vdd_im g1_re g1_im;
             psrr_op.dat: vout iref isink iset. Load and alive: at the op
             point, 20 mA. psrr_10k_db, psrr_1m_db: -20 log10 |vout/vdd| at
@@ -63,11 +75,13 @@ enable      enable_0ma.dat, enable_20ma.dat (+ isink iset, 20 mA),
             vout_peak_v: max vout.
 brownout    brownout_0ma.dat, brownout_20ma.dat (+ isink iset, 20 mA): time
             vout iref vdd. Alive: last 2 us of each. vout_peak_v: max vout
-            over both; peak_0ma_v, peak_20ma_v: each file's.
+            over both; peak_0ma_v, peak_20ma_v: each file's; vout_min_0a_v:
+            min vout at 0 A from where vdd starts to fall.
 dip         dip_07.dat, dip_09.dat, dip_11.dat, dip_09_20ma.dat (+ isink
             iset, 20 mA): time vout iref vdd. Alive: last 2 us of each.
             vout_peak_v: max vout over all four; peak_07_v, peak_09_v,
-            peak_11_v, peak_09_20ma_v: each file's.
+            peak_11_v, peak_09_20ma_v: each file's; vout_min_0a_v as for
+            brownout, over the three at 0 A.
 iq          iq.dat: time idd vout iref en ivref. Window (alive and figure):
             last 5 us. iq_ua: mean idd, which must be above 0. EN must be
             low from 0.2 to 0.9 us; vref_off_ua: mean |ivref| there.
@@ -100,6 +114,8 @@ TSTOP = {
     "dc": 140e-6,
     "step": 40e-6,
     "step0": 40e-6,
+    "rebound": 98e-6,
+    "source": 260e-6,
     "startup": 40e-6,
     "enable": 45e-6,
     "brownout": 45e-6,
@@ -116,6 +132,10 @@ FSTOP = {
 MAIN_LOAD = 10e-3
 FULL_LOAD = 20e-3
 STEP_LOW = {"step": 0.1e-3, "step0": 0.0}
+REBOUND_FROM = (0.0, 0.1e-3, 1e-3, 5e-3)
+SOURCED = (0.0, -20e-6, -50e-6)
+
+G1_BACK = 50e-3      # V, G1 is back at VDD within this
 
 SUPPLY_ZERO = 1e-3   # V, a supply ramp starts below this
 
@@ -138,6 +158,20 @@ def check_load(where: str, iset: float, load: float) -> None:
     faults = m.load_faults(iset, load)
     if faults:
         raise WrongLoad(f"wrong load ({where}): " + "; ".join(faults))
+
+
+def row_load() -> float:
+    """The row's load point, {iload}, which signoff passes as SIGNOFF_ILOAD."""
+    text = os.environ.get("SIGNOFF_ILOAD")
+    if text is None:
+        raise m.Undecidable("no SIGNOFF_ILOAD: the row's load is not known")
+    try:
+        load = float(text)
+    except ValueError:
+        raise m.Undecidable(f"SIGNOFF_ILOAD is '{text}', not a number") from None
+    if not math.isfinite(load):
+        raise m.Undecidable(f"SIGNOFF_ILOAD is '{text}', not a number")
+    return load
 
 
 def tran(path: Path, stop: float, *names: str) -> list[np.ndarray]:
@@ -183,7 +217,8 @@ def bench_main(d: Path) -> list[tuple[str, float]]:
 
 
 def bench_dc(d: Path) -> list[tuple[str, float]]:
-    t, vout, isink, iset, iref, g1 = tran(d / "dc.dat", TSTOP["dc"], "vout", "isink", "iset", "iref", "g1")
+    t, vout, isink, iset, iref, g1, idd = tran(d / "dc.dat", TSTOP["dc"],
+                                               "vout", "isink", "iset", "iref", "g1", "idd")
     top = float(np.max(iset))
     if not top > 0:
         raise m.Undecidable("iset never rises above 0")
@@ -207,6 +242,12 @@ def bench_dc(d: Path) -> list[tuple[str, float]]:
     check_load("last 2 us of dc.dat", end["iset"], FULL_LOAD)
     check_alive("last 2 us of dc.dat", vout=end["vout"], iref=end["iref"], isink=end["isink"], iset=FULL_LOAD,
                 vout_tol=m.VOUT_WIDE)
+
+    # idd is for the ground current's plot: a sign slip must not reach it
+    ground = m.window_mean(t, idd - isink, t0, t1)
+    if not ground > 0:
+        raise m.Undecidable(f"supply current less load {ground * 1e6:.4g} uA over the last 2 us: "
+                            "not drawn from the supply")
     ramp = t >= t_rs
     return [
         ("vout_err_pct", float(np.max(np.abs(vout[ramp] - m.VOUT_NOM))) / m.VOUT_NOM * 100),
@@ -218,10 +259,11 @@ def bench_dc(d: Path) -> list[tuple[str, float]]:
 def bench_loop(d: Path) -> list[tuple[str, float]]:
     op = read_point(d / "loop_op.dat")
     vout, iref, iset, i_mp2 = (op.value(n) for n in ("vout", "iref", "iset", "i_mp2"))
-    isink = op.value("isink") if iset > 0 else None
+    isink = op.value("isink") if iset != 0 else None
     ac = read_sweep(d / "loop.dat", "frequency", stop=FSTOP["loop"])
     f = ac.col("frequency")
     loops = [ac.col(f"t{k}_re") + 1j * ac.col(f"t{k}_im") for k in (1, 2)]
+    check_load("loop_op.dat", iset, row_load())
     check_alive("loop_op.dat", vout=vout, iref=iref, isink=isink, iset=iset)
     pms, gms = [], []
     for k, T in enumerate(loops, start=1):
@@ -244,16 +286,19 @@ def bench_loop(d: Path) -> list[tuple[str, float]]:
 
 
 def bench_step(d: Path, bench: str = "step") -> list[tuple[str, float]]:
-    t, vout, iset, isink, iref, i_mp1, i_mp2 = tran(
-        d / "step.dat", TSTOP[bench], "vout", "iset", "isink", "iref", "i_mp1", "i_mp2")
-    return step_figures(t, vout, iset, isink, STEP_LOW[bench], iref=iref, i_mp1=i_mp1, i_mp2=i_mp2)
+    t, vout, iset, isink, iref, g1, vdd, i_mp1, i_mp2 = tran(
+        d / "step.dat", TSTOP[bench], "vout", "iset", "isink", "iref", "g1", "vdd", "i_mp1", "i_mp2")
+    return step_figures(t, vout, iset, isink, STEP_LOW[bench], iref=iref, i_mp1=i_mp1, i_mp2=i_mp2,
+                        g1=g1, vdd=vdd)
 
 
 def step_figures(t: np.ndarray, vout: np.ndarray, iset: np.ndarray, isink: np.ndarray, low: float,
                  iref: np.ndarray | None = None, i_mp1: np.ndarray | None = None,
-                 i_mp2: np.ndarray | None = None) -> list[tuple[str, float]]:
+                 i_mp2: np.ndarray | None = None, g1: np.ndarray | None = None,
+                 vdd: np.ndarray | None = None) -> list[tuple[str, float]]:
     """The step figures; the model bench's model has no iref, i_mp1 or
-    i_mp2, and then neither the bias check nor t_dz_ns and i_mp2_peak_ma."""
+    i_mp2, and then neither the bias check nor t_dz_ns and i_mp2_peak_ma.
+    g1_return_error_mv needs g1 and vdd."""
     r, f = m.step_edges(iset)
     t_r, t_f = float(t[r]), float(t[f])
 
@@ -278,7 +323,7 @@ def step_figures(t: np.ndarray, vout: np.ndarray, iset: np.ndarray, isink: np.nd
         try:
             v_pre = m.window_mean(t, vout, t0 - US, t0)
             drop, rise = m.excursions(t, vout, t0, t1, v_pre)
-            settle, _ = m.settle_time(t, vout, t0, t1, US, 12e-3)
+            settle, v_final = m.settle_time(t, vout, t0, t1, US, 12e-3)
         except m.Undecidable as err:
             raise m.Undecidable(f"{name} edge at {t0 / US:.4g} us: {err}") from None
         drops.append(drop)
@@ -298,6 +343,53 @@ def step_figures(t: np.ndarray, vout: np.ndarray, iset: np.ndarray, isink: np.nd
         figures.append(("t_dz_ns", t_dz * 1e9))
     if i_mp2 is not None:
         figures.append(("i_mp2_peak_ma", float(np.max(i_mp2[t >= t_r])) * 1e3))
+    if g1 is not None and vdd is not None:
+        try:
+            t_back = m.first_above(t, g1 - vdd, -G1_BACK, t_f, t_end)
+        except m.Undecidable:
+            raise m.Undecidable(f"G1 never comes within {G1_BACK * 1e3:g} mV of VDD after the falling edge "
+                                f"at {t_f / US:.4g} us") from None
+        figures.append(("g1_return_error_mv", abs(float(np.interp(t_back, t, vout)) - v_final) * 1e3))
+    return figures
+
+
+def bench_rebound(d: Path) -> list[tuple[str, float]]:
+    t, vout, iset, isink, iref = tran(d / "rebound.dat", TSTOP["rebound"], "vout", "iset", "isink", "iref")
+    levels = [i for low in REBOUND_FROM for i in (low, FULL_LOAD)]
+    starts = [float(t[k]) for k in m.staircase_edges(iset, levels)]
+    bounds = [float(t[0])] + starts + [float(t[-1])]
+
+    # every level held: load, alive and settled at its end
+    for k, level in enumerate(levels):
+        t0, t1 = bounds[k], bounds[k + 1]
+        where = (f"the 1 us before the edge at {t1 / US:.4g} us" if k < len(starts)
+                 else "the last 1 us of rebound.dat")
+        check_load(where, m.window_mean(t, iset, *held(t, iset, level, t1, US)), level)
+        check_alive(where, iset=level, **means(t, t1 - US, t1, vout=vout, isink=isink, iref=iref))
+        try:
+            m.settle_time(t, vout, t0, t1, US, 12e-3)
+        except m.Undecidable as err:
+            raise m.Undecidable(f"level {level * 1e3:g} mA ending at {t1 / US:.4g} us: {err}") from None
+
+    # the rising edges and their 20 mA segments
+    rebounds = []
+    for k in range(0, len(levels), 2):
+        v_pre = m.window_mean(t, vout, starts[k] - US, starts[k])
+        rebounds.append(m.excursions(t, vout, starts[k], bounds[k + 2], v_pre)[1])
+    return [("rebound_mv", max(rebounds) * 1e3)]
+
+
+def bench_source(d: Path) -> list[tuple[str, float]]:
+    t, vout, iset, isink, iref = tran(d / "source.dat", TSTOP["source"], "vout", "iset", "isink", "iref")
+    ends = [float(t[k]) for k in m.staircase_edges(iset, list(SOURCED))] + [float(t[-1])]
+    figures = []
+    for level, t1 in zip(SOURCED, ends):
+        where = (f"the 2 us before the edge at {t1 / US:.4g} us" if t1 < t[-1]
+                 else "the last 2 us of source.dat")
+        check_load(where, m.window_mean(t, iset, *held(t, iset, level, t1, 2 * US)), level)
+        w = means(t, t1 - 2 * US, t1, vout=vout, isink=isink, iref=iref)
+        check_alive(where, iset=level, vout_tol=m.VOUT_WIDE, **w)
+        figures.append(("vout_v", w["vout"]))
     return figures
 
 
@@ -345,6 +437,19 @@ def peaks_alive(d: Path, bench: str, names: tuple[str, ...], loaded: tuple[str, 
     return peaks
 
 
+def low_after_fall(d: Path, bench: str, names: tuple[str, ...]) -> float:
+    """Lowest VOUT of the named records from the start of their supply's fall."""
+    lows = []
+    for name in names:
+        t, vout, vdd = tran(d / f"{name}.dat", TSTOP[bench], "vout", "vdd")
+        try:
+            k = m.fall_start(vdd)
+        except m.Undecidable as err:
+            raise m.Undecidable(f"supply of {name}.dat: {err}") from None
+        lows.append(float(np.min(vout[k:])))
+    return min(lows)
+
+
 def bench_enable(d: Path) -> list[tuple[str, float]]:
     peaks = peaks_alive(d, "enable", ("enable_0ma", "enable_20ma", "enable_toggle"), ("enable_20ma",))
     return [("vout_peak_v", max(peaks.values()))]
@@ -356,13 +461,15 @@ def bench_brownout(d: Path) -> list[tuple[str, float]]:
         ("vout_peak_v", max(peaks.values())),
         ("peak_0ma_v", peaks["brownout_0ma"]),
         ("peak_20ma_v", peaks["brownout_20ma"]),
+        ("vout_min_0a_v", low_after_fall(d, "brownout", ("brownout_0ma",))),
     ]
 
 
 def bench_dip(d: Path) -> list[tuple[str, float]]:
     names = ("dip_07", "dip_09", "dip_11", "dip_09_20ma")
     peaks = peaks_alive(d, "dip", names, ("dip_09_20ma",))
-    return [("vout_peak_v", max(peaks.values()))] + [(f"peak_{n[4:]}_v", peaks[n]) for n in names]
+    return ([("vout_peak_v", max(peaks.values()))] + [(f"peak_{n[4:]}_v", peaks[n]) for n in names]
+            + [("vout_min_0a_v", low_after_fall(d, "dip", names[:3]))])
 
 
 def bench_iq(d: Path) -> list[tuple[str, float]]:
@@ -425,6 +532,8 @@ BENCHES = {
     "loop": bench_loop,
     "step": bench_step,
     "step0": partial(bench_step, bench="step0"),
+    "rebound": bench_rebound,
+    "source": bench_source,
     "psrr": bench_psrr,
     "startup": bench_startup,
     "enable": bench_enable,

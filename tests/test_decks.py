@@ -1,5 +1,6 @@
 """The stop times in suivo.post against the analyses of the decks themselves."""
 
+import importlib.util
 import re
 from pathlib import Path
 
@@ -50,3 +51,22 @@ def test_spice_numbers():
     assert spice_number("30u") == pytest.approx(30e-6)
     assert spice_number("1e-4") == pytest.approx(1e-4)
     assert spice_number("2n") == pytest.approx(2e-9)
+
+
+def test_dip_deck_is_its_generator_s():
+    spec = importlib.util.spec_from_file_location("dip_deck", ROOT / "benches" / "dip_deck.py")
+    dip_deck = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(dip_deck)
+    assert (ROOT / "benches" / "dip.sp").read_text() == dip_deck.deck()
+
+
+@pytest.mark.parametrize("bench, name, columns", [
+    ("step", "step.dat", "vout iset isink iref g1 vdd i_mp1 i_mp2"),
+    ("step0", "step.dat", "vout iset isink iref g1 vdd i_mp1 i_mp2"),
+    ("rebound", "rebound.dat", "vout iset isink iref"),
+    ("source", "source.dat", "vout iset isink iref"),
+    ("dc", "dc.dat", "vout isink iset iref g1 idd"),
+])
+def test_deck_writes_the_columns(bench, name, columns):
+    runs = analyses(DECKS[bench], "wrdata")
+    assert [run[1:] for run in runs if run[1] == name] == [[name] + columns.split()]

@@ -64,6 +64,12 @@ def test_alive_sink():
     assert "sink" in m.alive_faults(vout=1.2, iref=1e-6, isink=9.79e-3, iset=10e-3)[0]
     # a sink current of the wrong sign is off its setting
     assert m.alive_faults(vout=1.2, iref=1e-6, isink=-10e-3, iset=10e-3)
+    # a sourcing load: both negative, within 2% of the setting's magnitude
+    assert m.alive_faults(vout=1.2, iref=1e-6, isink=-20.39e-6, iset=-20e-6) == []
+    assert m.alive_faults(vout=1.2, iref=1e-6, isink=-19.61e-6, iset=-20e-6) == []
+    assert "sink" in m.alive_faults(vout=1.2, iref=1e-6, isink=-20.41e-6, iset=-20e-6)[0]
+    assert "sink" in m.alive_faults(vout=1.2, iref=1e-6, isink=-19.59e-6, iset=-20e-6)[0]
+    assert m.alive_faults(vout=1.2, iref=1e-6, isink=20e-6, iset=-20e-6)
     # set to 0 A: the sink must be off, its leakage aside
     assert m.alive_faults(vout=1.2, iref=1e-6, isink=3e-6, iset=0.0) == []
     assert m.alive_faults(vout=1.2, iref=1e-6, isink=-9.9e-6, iset=0.0) == []
@@ -88,6 +94,11 @@ def test_load():
     assert m.load_faults(10.06e-3, 10e-3)
     assert m.load_faults(-10e-3, 10e-3)
     assert m.load_faults(0.0, 10e-3)
+    # a sourcing load, to 0.5% of its magnitude
+    assert m.load_faults(-20.09e-6, -20e-6) == []
+    assert m.load_faults(-19.91e-6, -20e-6) == []
+    assert m.load_faults(-20.12e-6, -20e-6)
+    assert m.load_faults(20e-6, -20e-6)
     # 0 A means 0 A
     assert m.load_faults(0.5e-9, 0.0) == []
     assert m.load_faults(2e-9, 0.0)
@@ -120,6 +131,51 @@ def test_step_edge_tolerance_is_a_thousandth_of_the_step():
 def test_step_edges_refuses(x, match):
     with pytest.raises(m.Undecidable, match=match):
         m.step_edges(np.array(x, dtype=float))
+
+
+def test_staircase_edges():
+    # 0 -> 20 -> 1 -> 20, each edge over two samples
+    x = np.array([0, 0, 0, 10, 20, 20, 20, 10.5, 1, 1, 1, 1, 10.5, 20, 20], dtype=float)
+    assert m.staircase_edges(x, [0, 20, 1, 20]) == [2, 6, 11]
+    # a sourcing staircase: 0 -> -20 -> -50
+    y = np.array([0, 0, -10, -20, -20, -20, -35, -50, -50], dtype=float)
+    assert m.staircase_edges(y, [0, -20, -50]) == [1, 5]
+
+
+def test_staircase_edge_tolerance_is_a_thousandth_of_each_step():
+    # the 1 level wanders by 0.05% of its 19 step, then by 0.2%
+    x = np.array([0, 0, 20, 20, 20, 1, 1.0095, 1, 20, 20], dtype=float)
+    assert m.staircase_edges(x, [0, 20, 1, 20]) == [1, 4, 7]
+    x[6] = 1.038
+    assert m.staircase_edges(x, [0, 20, 1, 20]) == [1, 4, 5]
+
+
+@pytest.mark.parametrize("x, match", [
+    ([5, 5, 20, 20, 1, 1, 20], "level 1, 0, not reached"),            # does not start at 0
+    ([0, 0, 20, 20, 5, 5, 20], "level 3, 1, not reached"),            # 5 in place of 1
+    ([0, 0, 10, 10, 1, 1, 10], "level 2, 20, not reached"),           # half the top
+    ([0, 0, 20, 20, 1, 1, 1], "no edge from level 3, 1, to 20"),
+    ([0, 0, 20, 20, 1, 1, 10, 10], "last level, 20, not reached"),
+    ([0, 0, 20, 20, 1, 1, 20, 20, 1], "leaves the last level"),
+    ([0, 0, 0, 0], "no edge from level 1"),
+])
+def test_staircase_edges_refuses(x, match):
+    with pytest.raises(m.Undecidable, match=match):
+        m.staircase_edges(np.array(x, dtype=float), [0, 20, 1, 20])
+
+
+def test_fall_start():
+    vdd = np.array([1.6, 1.6, 1.6, 1.2, 0.9, 0.9, 1.6, 1.6])
+    assert m.fall_start(vdd) == 2
+    # a wander of 0.05% of the 0.7 V depth is still the first level
+    vdd[2] = 1.6 - 0.00035
+    assert m.fall_start(vdd) == 2
+    vdd[2] = 1.6 - 0.001
+    assert m.fall_start(vdd) == 1
+    with pytest.raises(m.Undecidable, match="never falls"):
+        m.fall_start(np.array([1.6, 1.6, 1.7, 1.6]))
+    # a fall from the first sample starts there
+    assert m.fall_start(np.array([1.6, 1.2, 1.2, 1.6])) == 0
 
 
 def test_excursions_sign():

@@ -14,17 +14,24 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from suivo import post
 from suivo.data import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 US = 1e-6
+LOOP_LOAD = 10e-3     # A, the row's load of the loop records unless a test names another
 
 
-def run_post(bench, folder=None, env_dir=None):
-    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+def run_post(bench, folder=None, env_dir=None, load=None):
+    """load: the row's load point that signoff passes to the loop bench's
+    post (SIGNOFF_ILOAD), LOOP_LOAD by default; a string is passed as it is,
+    and "none" passes nothing."""
+    env = {k: v for k, v in os.environ.items() if k not in ("SIGNOFF_DIR", "SIGNOFF_ILOAD")}
     env.update(OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")   # one core for each run
     if env_dir is not None:
         env["SIGNOFF_DIR"] = str(env_dir)
+    if bench == "loop" and load != "none":
+        env["SIGNOFF_ILOAD"] = load if isinstance(load, str) else repr(LOOP_LOAD if load is None else load)
     cmd = [sys.executable, "-m", "suivo.post", bench]
     if folder is not None:
         cmd += ["--dir", str(folder)]
@@ -104,6 +111,7 @@ def dc_records(v0=1.201, dip=1.190, v20=1.197, peak=None):
         "iset": iset,
         "iref": np.full_like(t, 3e-6),
         "g1": pwl(t, (0, 0.1), (8, 1.5), (10, 1.5), (110, 0.6), (130, 0.62)),
+        "idd": iset * 1.005 + 60e-6,
     }}
 
 
@@ -159,16 +167,23 @@ def loop_default_figures():
 T_R, T_F = 5.0, 15.0      # us: step edges
 
 
-def step_records(drop_r=0.080, rise_r=0.020, drop_f=0.030, rise_f=0.060, tail=None, low=1e-4):
+def step_vout(drop_r=0.080, rise_r=0.020, drop_f=0.030, rise_f=0.060):
+    """VOUT's corners (time in us, V) for step_records."""
+    return [(0, 1.2), (T_R, 1.2), (T_R + 0.2, 1.2 - drop_r), (T_R + 0.4, 1.2 + rise_r), (T_R + 0.8, 1.198),
+            (T_F, 1.198), (T_F + 0.2, 1.198 + rise_f), (T_F + 0.4, 1.198 - drop_f), (T_F + 0.9, 1.2), (25, 1.2)]
+
+
+def step_records(drop_r=0.080, rise_r=0.020, drop_f=0.030, rise_f=0.060, tail=None, low=1e-4, g1_back=0.85,
+                 vdd=1.8):
     """A low -> 20 -> low mA step (low: 0.1 mA for step, 0 A for step0).
     After each edge the output dips and peaks as given (V, against the mean of
     the 1 us before the edge), then moves linearly to its final value: 1.198 V
-    after the rising edge, 1.2 V after the falling one."""
+    after the rising edge, 1.2 V after the falling one. G1 sits 20 mV below
+    a VDD of 1.8 V before the step, and after the falling edge it reaches
+    1.75 V at g1_back us, 1.8 V 50 ns later."""
     t = grid(40, 2)
     iset = pwl(t, (0, low), (T_R, low), (T_R + 1, 20e-3), (T_F, 20e-3), (T_F + 1, low), (40, low))
-    vout = pwl(t, (0, 1.2), (T_R, 1.2), (T_R + 0.2, 1.2 - drop_r), (T_R + 0.4, 1.2 + rise_r),
-               (T_R + 0.8, 1.198), (T_F, 1.198), (T_F + 0.2, 1.198 + rise_f),
-               (T_F + 0.4, 1.198 - drop_f), (T_F + 0.9, 1.2), (25, 1.2))
+    vout = pwl(t, *step_vout(drop_r, rise_r, drop_f, rise_f))
     if tail is not None:
         vout = vout + pwl(t, (0, 0), (39, 0), (40, tail))
     return {"step.dat": {
@@ -177,7 +192,9 @@ def step_records(drop_r=0.080, rise_r=0.020, drop_f=0.030, rise_f=0.060, tail=No
         "iset": iset,
         "isink": iset * 1.01,
         "iref": np.full_like(t, 2e-6),
-        "g1": pwl(t, (0, 1.7), (T_R, 1.7), (T_R + 0.2, 0.9), (T_F, 0.9), (T_F + 1, 1.7), (25, 1.7)),
+        "g1": pwl(t, (0, 1.78), (T_R, 1.78), (T_R + 0.2, 0.9), (T_F, 0.9), (T_F + g1_back, 1.75),
+                  (T_F + g1_back + 0.05, 1.8), (40, 1.8)),
+        "vdd": np.full_like(t, vdd),
         # MP1 off until 150 ns after the rising edge, then 20 mA/us: 1 mA at +200 ns
         "i_mp1": pwl(t, (0, 0), (T_R + 0.15, 0), (T_R + 1.15, 20e-3), (T_F, 20e-3), (T_F + 1, 0), (25, 0)),
         # a 9 mA spike long before the step, a 5 mA peak after its rising edge
@@ -194,10 +211,17 @@ def step0_records(**excursions):
     return records
 
 
-def step_figures(drop_r=0.080, rise_r=0.020, drop_f=0.030, rise_f=0.060):
+def g1_return_error_mv(g1_back=0.85, **excursions):
+    """|VOUT - 1.2 V| where G1 first reaches 1.75 V, on VOUT's corners."""
+    ts, vs = zip(*step_vout(**excursions))
+    return abs(np.interp(T_F + g1_back, ts, vs) - 1.2) * 1e3
+
+
+def step_figures(drop_r=0.080, rise_r=0.020, drop_f=0.030, rise_f=0.060, g1_back=0.85):
     # last exit from +-12 mV: on the last linear piece of each edge
     settle_r = 0.4 + 0.4 * (1 - 0.012 / (rise_r + 0.002))
     settle_f = 0.4 + 0.5 * (1 - 0.012 / (drop_f + 0.002))
+    g1_error = g1_return_error_mv(g1_back, drop_r=drop_r, rise_r=rise_r, drop_f=drop_f, rise_f=rise_f)
     return [
         ("undershoot_mv", 1e3 * max(drop_r, drop_f), 1e-6),
         ("overshoot_mv", 1e3 * max(rise_r, rise_f), 1e-6),
@@ -205,6 +229,7 @@ def step_figures(drop_r=0.080, rise_r=0.020, drop_f=0.030, rise_f=0.060):
         ("settle_us", settle_f, 0.003),
         ("t_dz_ns", 200.0, 0.01),
         ("i_mp2_peak_ma", 5.0, 1e-9),
+        ("g1_return_error_mv", g1_error, 1e-6),
     ]
 
 
@@ -249,11 +274,14 @@ BROWNOUT_FILES = ("brownout_0ma.dat", "brownout_20ma.dat")
 DIP_FILES = ("dip_07.dat", "dip_09.dat", "dip_11.dat", "dip_09_20ma.dat")
 
 
-def peak_records(files, peaks, tstop=45):
+def peak_records(files, peaks, tstop=45, lows=None):
+    """VOUT from 0 V, its peak at 2 us, 1.2 V from 4 us; with lows, a dip to
+    each low at 10 us, 2 us after the supply starts to fall at 8 us."""
     t = grid(tstop, 10)
     out = {}
-    for name, peak in zip(files, peaks):
-        cols = {"time": t, "vout": pwl(t, (0, 0), (2, peak), (4, 1.2), (20, 1.2)),
+    for k, (name, peak) in enumerate(zip(files, peaks)):
+        dip = [] if lows is None else [(8, 1.2), (10, lows[k]), (12, 1.2)]
+        cols = {"time": t, "vout": pwl(t, (0, 0), (2, peak), (4, 1.2), *dip, (20, 1.2)),
                 "iref": np.full_like(t, 2e-6)}
         if "20ma" in name:
             cols["isink"] = np.full_like(t, 20.1e-3)
@@ -270,12 +298,12 @@ def enable_records(peaks=(1.25, 1.22, 1.28)):
     return peak_records(ENABLE_FILES, peaks)
 
 
-def brownout_records(peaks=(1.24, 1.31)):
-    return peak_records(BROWNOUT_FILES, peaks)
+def brownout_records(peaks=(1.24, 1.31), lows=(1.05, 0.9)):
+    return peak_records(BROWNOUT_FILES, peaks, lows=lows)
 
 
-def dip_records(peaks=(1.33, 1.26, 1.27, 1.37)):
-    return peak_records(DIP_FILES, peaks, tstop=40)
+def dip_records(peaks=(1.33, 1.26, 1.27, 1.37), lows=(1.10, 1.02, 1.15, 0.8)):
+    return peak_records(DIP_FILES, peaks, tstop=40, lows=lows)
 
 
 def iq_records():
@@ -311,6 +339,62 @@ def bias_start_records(before=2e-6, after=3e-6, en_back=True):
     }}
 
 
+REBOUND_RISES = (10, 30, 50, 70)      # us: rising edges of the staircase records
+REBOUND_FALLS = (18, 38, 58)
+
+
+def rebound_records(rebounds=(0.030, 0.045, 0.020, 0.010), fall_peak=0.060):
+    """Steps to 20 mA from 0, 0.1, 1 and 5 mA, each held to the deck's stop.
+    After each rising edge VOUT dips 100 mV, rebounds to 1.2 V + its
+    rebound and settles at 1.198 V; after each falling edge it peaks
+    fall_peak above 1.198 V and settles at 1.2 V. It starts from 0 V with a
+    50 mV start-up peak."""
+    tstop = post.TSTOP["rebound"] / US
+    t = grid(tstop, 10)
+    lows = (0.0, 0.1e-3, 1e-3, 5e-3)
+    points, volts = [(0, 0.0)], [(0, 0.0), (3, 1.25), (5, 1.2)]
+    for k, r in enumerate(REBOUND_RISES):
+        points += [(r, lows[k]), (r + 1, 20e-3)]
+        volts += [(r, 1.2), (r + 0.3, 1.1), (r + 0.6, 1.2 + rebounds[k]), (r + 1.2, 1.198)]
+        if k < len(REBOUND_FALLS):
+            f = REBOUND_FALLS[k]
+            points += [(f, 20e-3), (f + 1, lows[k + 1])]
+            volts += [(f, 1.198), (f + 0.3, 1.198 + fall_peak), (f + 1.0, 1.2)]
+    points.append((tstop, 20e-3))
+    volts.append((tstop, 1.198))
+    iset = pwl(t, *points)
+    return {"rebound.dat": {
+        "time": t,
+        "vout": pwl(t, *volts),
+        "iset": iset,
+        "isink": np.where(iset > 0, iset * 1.005, 3e-12),
+        "iref": np.full_like(t, 2e-6),
+    }}
+
+
+SOURCE_EDGES = (60, 150)     # us: 0 -> 20 uA -> 50 uA sourced
+
+
+def source_records(vouts=(1.2010, 1.2040, 1.2075)):
+    """A source at 0, 20 and 50 uA; over the last 2 us of each level VOUT
+    rises by 4 mV through the given value, its mean there."""
+    tstop = post.TSTOP["source"] / US
+    t = grid(tstop, 10)
+    a, b = SOURCE_EDGES
+    iset = pwl(t, (0, 0), (a, 0), (a + 1, -20e-6), (b, -20e-6), (b + 1, -50e-6), (tstop, -50e-6))
+    v0, v20, v50 = vouts
+    vout = pwl(t, (0, 0), (3, 1.25), (6, v0), (a - 2, v0 - 0.002), (a, v0 + 0.002), (a + 1, 1.21),
+               (a + 10, v20), (b - 2, v20 - 0.002), (b, v20 + 0.002), (b + 1, 1.215), (b + 10, v50),
+               (tstop - 2, v50 - 0.002), (tstop, v50 + 0.002))
+    return {"source.dat": {
+        "time": t,
+        "vout": vout,
+        "iset": iset,
+        "isink": np.where(iset < 0, iset * 1.01, 1e-12),
+        "iref": np.full_like(t, 2e-6),
+    }}
+
+
 BENCHES = {
     "main": (main_records, [("vout_v", 1.202, 1e-9)]),
     "dc": (dc_records, DC_FIGURES),
@@ -321,12 +405,15 @@ BENCHES = {
     "startup": (startup_records, [("settle_us", 10.08 - 2.0, 0.011), ("vout_peak_v", 1.25, 1e-9)]),
     "enable": (enable_records, [("vout_peak_v", 1.28, 1e-9)]),
     "brownout": (brownout_records, [("vout_peak_v", 1.31, 1e-9), ("peak_0ma_v", 1.24, 1e-9),
-                                    ("peak_20ma_v", 1.31, 1e-9)]),
+                                    ("peak_20ma_v", 1.31, 1e-9), ("vout_min_0a_v", 1.05, 1e-9)]),
     "dip": (dip_records, [("vout_peak_v", 1.37, 1e-9), ("peak_07_v", 1.33, 1e-9), ("peak_09_v", 1.26, 1e-9),
-                          ("peak_11_v", 1.27, 1e-9), ("peak_09_20ma_v", 1.37, 1e-9)]),
+                          ("peak_11_v", 1.27, 1e-9), ("peak_09_20ma_v", 1.37, 1e-9),
+                          ("vout_min_0a_v", 1.02, 1e-9)]),
     "iq": (iq_records, [("iq_ua", 38.2, 1e-6), ("vref_off_ua", 0.02, 1e-9)]),
     "bias_start": (bias_start_records, [("iref_ua", 2.0, 1e-9), ("iref_ua", 3.0, 1e-9),
                                         ("bgood_lag_ns", 50.0, 1e-6)]),
+    "rebound": (rebound_records, [("rebound_mv", 45.0, 1e-6)]),
+    "source": (source_records, [("vout_v", 1.2010, 1e-9), ("vout_v", 1.2040, 1e-9), ("vout_v", 1.2075, 1e-9)]),
 }
 
 
@@ -387,6 +474,15 @@ def test_garbled_file(tmp_path, bench, name, how):
     ("bias_start", "bias_start.dat", "en"),
     ("bias_start", "bias_start.dat", "vdd"),
     ("step0", "step.dat", "isink"),
+    ("step", "step.dat", "vdd"),
+    ("step0", "step.dat", "g1"),
+    ("dc", "dc.dat", "idd"),
+    ("brownout", "brownout_0ma.dat", "vdd"),
+    ("dip", "dip_11.dat", "vdd"),
+    ("rebound", "rebound.dat", "iref"),
+    ("rebound", "rebound.dat", "isink"),
+    ("source", "source.dat", "isink"),
+    ("source", "source.dat", "iset"),
 ])
 def test_missing_column(tmp_path, bench, name, column):
     records = BENCHES[bench][0]()
@@ -486,7 +582,7 @@ def test_loop_without_sink(tmp_path):
     T1, *_ = two_poles(LOOP_F, 1e4, 1e2, 1e6)
     T2, *_ = two_poles(LOOP_F, 3e3, 3e2, 2e6)
     records = loop_records(T1, T2, iset=0.0, sink=False)
-    assert_figures(run_post("loop", write_records(tmp_path, records)), loop_default_figures())
+    assert_figures(run_post("loop", write_records(tmp_path, records), load=0.0), loop_default_figures())
 
 
 # Worst cases picked in both orders
@@ -608,7 +704,7 @@ def test_enable_peaks(tmp_path, peaks, expected):
 def test_brownout_worst_of_both(tmp_path, peaks):
     result = run_post("brownout", write_records(tmp_path, brownout_records(peaks)))
     assert_figures(result, [("vout_peak_v", 1.31, 1e-9), ("peak_0ma_v", peaks[0], 1e-9),
-                            ("peak_20ma_v", peaks[1], 1e-9)])
+                            ("peak_20ma_v", peaks[1], 1e-9), ("vout_min_0a_v", 1.05, 1e-9)])
 
 
 @pytest.mark.parametrize("before, after", [(2e-6, 3e-6), (3e-6, 0.2e-6)])
@@ -993,3 +1089,309 @@ def test_bias_start_refuses_a_ramp_not_from_0_v(tmp_path):
     cols = records["bias_start.dat"]
     cols["vdd"] = np.full_like(cols["time"], 1.8)
     assert_refused(run_post("bias_start", write_records(tmp_path, records)), "the supply starts at 1.8 V")
+
+
+# The light-load recovery: G1's return after the falling edge
+
+
+@pytest.mark.parametrize("bench", ["step", "step0"])
+@pytest.mark.parametrize("g1_back", [0.3, 0.85])
+def test_step_g1_return_error(tmp_path, bench, g1_back):
+    # at 0.3 us VOUT is 13 mV above its final 1.2 V, at 0.85 us 3.2 mV below
+    records = step_records(g1_back=g1_back) if bench == "step" else step0_records(g1_back=g1_back)
+    result = run_post(bench, write_records(tmp_path, records))
+    assert_figures(result, step_figures(g1_back=g1_back))
+    assert dict(figures(result.stdout))["g1_return_error_mv"] == pytest.approx(
+        {0.3: 13.0, 0.85: 3.2}[g1_back], abs=1e-6)
+
+
+def test_step_g1_return_reads_vdd(tmp_path):
+    # VDD at 1.84 V: G1 is within 50 mV of it at 1.79 V, 40 ns after 1.75 V
+    records = step_records(vdd=1.84)
+    result = run_post("step", write_records(tmp_path, records))
+    assert result.returncode == 0, result.stderr
+    assert dict(figures(result.stdout))["g1_return_error_mv"] == pytest.approx(g1_return_error_mv(0.89), abs=1e-6)
+    assert g1_return_error_mv(0.89) != pytest.approx(g1_return_error_mv(0.85), abs=1e-3)
+
+
+@pytest.mark.parametrize("bench", ["step", "step0"])
+def test_step_refuses_when_g1_never_returns(tmp_path, bench):
+    # VDD at 1.9 V: G1 stops 100 mV short of it
+    records = step_records(vdd=1.9) if bench == "step" else step0_records(vdd=1.9)
+    assert_refused(run_post(bench, write_records(tmp_path, records)), "G1 never comes within 50 mV of VDD")
+
+
+def test_step_g1_return_only_after_the_falling_edge(tmp_path):
+    # G1 at VDD before the step and for a while in the 20 mA segment does not count
+    records = step_records()
+    cols = records["step.dat"]
+    t = cols["time"]
+    cols["g1"] = np.where((t > T_R * US) & (t < (T_F - 1) * US), 1.8, cols["g1"])
+    result = run_post("step", write_records(tmp_path, records))
+    assert dict(figures(result.stdout))["g1_return_error_mv"] == pytest.approx(3.2, abs=1e-6)
+
+
+# The staircase of rising steps (rebound)
+
+
+@pytest.mark.parametrize("rebounds, worst", [
+    ((0.030, 0.045, 0.020, 0.010), 45.0),
+    ((0.045, 0.030, 0.020, 0.010), 45.0),
+    ((0.010, 0.020, 0.030, 0.065), 65.0),      # the last step, whose segment runs to the end
+    ((0.080, 0.020, 0.030, 0.010), 80.0),
+])
+def test_rebound_worst_of_four_steps(tmp_path, rebounds, worst):
+    result = run_post("rebound", write_records(tmp_path, rebound_records(rebounds)))
+    assert_figures(result, [("rebound_mv", worst, 1e-6)])
+
+
+def test_rebound_ignores_the_falling_edges(tmp_path):
+    # 100 mV above 1.198 V after each fall, outside every 20 mA segment
+    result = run_post("rebound", write_records(tmp_path, rebound_records(fall_peak=0.1)))
+    assert_figures(result, [("rebound_mv", 45.0, 1e-6)])
+
+
+def test_rebound_against_the_level_before_the_step(tmp_path):
+    # VOUT 5 mV higher at 1 mA, back down before the 50 us step's peak: that
+    # rebound, the worst, is 5 mV less
+    records = rebound_records((0.010, 0.020, 0.030, 0.010))
+    cols = records["rebound.dat"]
+    t = cols["time"]
+    cols["vout"] = cols["vout"] + pwl(t, (0, 0), (41, 0), (42, 0.005), (50, 0.005), (50.3, 0), (98, 0))
+    assert_figures(run_post("rebound", write_records(tmp_path, records)), [("rebound_mv", 25.0, 1e-6)])
+
+
+def test_rebound_refuses_an_unsettled_level(tmp_path):
+    # 20 mV of ripple over the last 1 us at 5 mA
+    records = rebound_records()
+    cols = records["rebound.dat"]
+    t = cols["time"]
+    cols["vout"] = cols["vout"] + np.where((t > 69 * US) & (t < 70 * US), 0.02 * np.sin(2 * np.pi * t / (0.2 * US)), 0)
+    assert_refused(run_post("rebound", write_records(tmp_path, records)), r"level 5 mA ending at 70 us: not settled")
+
+
+@pytest.mark.parametrize("points, match", [
+    (((0, 0), (98, 0)), "no edge from level 1"),                                # no step at all
+    (((0, 0), (10, 0), (11, 20e-3), (18, 20e-3), (19, 1e-3), (98, 1e-3)), "level 3, 0.0001, not reached"),
+    (((0, 0.1e-3), (98, 0.1e-3)), "level 1, 0, not reached"),
+])
+def test_rebound_refuses_another_staircase(tmp_path, points, match):
+    records = rebound_records()
+    cols = records["rebound.dat"]
+    cols["iset"] = pwl(cols["time"], *points)
+    cols["isink"] = np.where(cols["iset"] > 0, cols["iset"], 0.0)
+    assert_refused(run_post("rebound", write_records(tmp_path, records)), match)
+
+
+@pytest.mark.parametrize("factor", [0.5, 0.99])
+def test_rebound_refuses_a_scaled_load(tmp_path, factor):
+    records = rebound_records()
+    cols = records["rebound.dat"]
+    cols["iset"] = cols["iset"] * factor
+    cols["isink"] = cols["isink"] * factor
+    assert_refused(run_post("rebound", write_records(tmp_path, records)))
+
+
+@pytest.mark.parametrize("column, change, t0, t1, match", [
+    ("vout", set_to(1.1), 36, 39, r"dead regulator \(the 1 us before the edge at 38 us\): vout"),
+    ("isink", scaled(0.97), 36, 39, r"dead regulator \(the 1 us before the edge at 38 us\): sink"),
+    ("isink", set_to(50e-6), 0, 9.99, r"dead regulator \(the 1 us before the edge at 10 us\).*not off"),
+    ("iref", set_to(1e-9), 90, 98, r"dead regulator \(the last 1 us of rebound.dat\): iref"),
+])
+def test_rebound_dead(tmp_path, column, change, t0, t1, match):
+    records = rebound_records()
+    cols = records["rebound.dat"]
+    t = cols["time"]
+    inside = (t >= t0 * US) & (t <= t1 * US)
+    cols[column] = np.where(inside, change(cols[column]), cols[column])
+    assert_refused(run_post("rebound", write_records(tmp_path, records)), match)
+
+
+# The sourcing load (source)
+
+
+@pytest.mark.parametrize("vouts", [(1.2010, 1.2040, 1.2075), (1.2075, 1.2040, 1.2010), (1.1700, 1.2300, 1.3000)])
+def test_source_one_figure_a_level(tmp_path, vouts):
+    # 1.17 and 1.30 V lie outside the row but inside the live band: printed
+    result = run_post("source", write_records(tmp_path, source_records(vouts)))
+    assert_figures(result, [("vout_v", v, 1e-9) for v in vouts])
+
+
+@pytest.mark.parametrize("vouts", [(1.2, 1.2, 1.35), (1.05, 1.2, 1.2)])
+def test_source_refuses_a_dead_output(tmp_path, vouts):
+    assert_refused(run_post("source", write_records(tmp_path, source_records(vouts))), "dead regulator")
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda i: -i, "level 2, -2e-05, not reached"),                  # a sink in place of the source
+    (lambda i: 2 * i, "not reached"),                                # 40 and 100 uA
+    (lambda i: i * 1.002, "not reached"),                            # off each level by 0.2%
+    (lambda i: i + 5e-9, r"wrong load \(the 2 us before the edge at 60 us\): iset 5e-06 mA"),
+])
+def test_source_refuses_another_load(tmp_path, change, match):
+    records = source_records()
+    cols = records["source.dat"]
+    cols["iset"] = change(cols["iset"])
+    cols["isink"] = np.where(cols["iset"] != 0, cols["iset"] * 1.01, 1e-12)
+    assert_refused(run_post("source", write_records(tmp_path, records)), match)
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda i: i * 1.03, r"\(the 2 us before the edge at 150 us\): sink"),      # 3% off at 20 uA
+    (lambda i: -i, r"\(the 2 us before the edge at 150 us\): sink"),            # of the wrong sign
+])
+def test_source_refuses_a_current_off_its_setting(tmp_path, change, match):
+    records = source_records()
+    cols = records["source.dat"]
+    t = cols["time"]
+    inside = (t > 100 * US) & (t < 150 * US)
+    cols["isink"] = np.where(inside, change(cols["isink"]), cols["isink"])
+    assert_refused(run_post("source", write_records(tmp_path, records)), "dead regulator " + match)
+
+
+def test_source_refuses_a_source_on_at_0_a(tmp_path):
+    records = source_records()
+    cols = records["source.dat"]
+    cols["isink"] = np.where(cols["iset"] == 0, -20e-6, cols["isink"])
+    assert_refused(run_post("source", write_records(tmp_path, records)),
+                   r"\(the 2 us before the edge at 60 us\).*not off")
+
+
+def test_source_refuses_a_level_shorter_than_its_window(tmp_path):
+    # 20 uA held for 0.5 us: its last 2 us hold the edges
+    records = source_records()
+    cols = records["source.dat"]
+    t = cols["time"]
+    cols["iset"] = pwl(t, (0, 0), (60, 0), (61, -20e-6), (61.5, -20e-6), (62.5, -50e-6), (240, -50e-6))
+    cols["isink"] = cols["iset"] * 1.01
+    assert_refused(run_post("source", write_records(tmp_path, records)), "wrong load")
+
+
+# The loop bench at sourcing loads, and the row's load (SIGNOFF_ILOAD)
+
+
+@pytest.mark.parametrize("iset", [-2e-6, -20e-6, -50e-6])
+def test_loop_sourcing_load(tmp_path, iset):
+    T1, *_ = two_poles(LOOP_F, 1e4, 1e2, 1e6)
+    T2, *_ = two_poles(LOOP_F, 3e3, 3e2, 2e6)
+    result = run_post("loop", write_records(tmp_path, loop_records(T1, T2, iset=iset)), load=iset)
+    assert_figures(result, loop_default_figures())
+
+
+@pytest.mark.parametrize("isink, match", [
+    (-20.6e-6, "sink"),          # 3% over
+    (-19.4e-6, "sink"),          # 3% under
+    (20e-6, "sink"),             # a sink, not a source
+])
+def test_loop_sourcing_load_off_its_setting(tmp_path, isink, match):
+    T1, *_ = two_poles(LOOP_F, 1e4, 1e2, 1e6)
+    records = loop_records(T1, T1, iset=-20e-6)
+    records["loop_op.dat"]["isink"] = [isink]
+    assert_refused(run_post("loop", write_records(tmp_path, records), load=-20e-6), "dead regulator.*" + match)
+
+
+@pytest.mark.parametrize("iset, load", [
+    (20e-6, -20e-6),             # the sign slipped
+    (-20.2e-6, -20e-6),          # 1% off
+    (-10e-6, -20e-6),
+    (10e-3, 0.0),
+    (0.0, -2e-6),
+    (10e-3, 20e-3),
+])
+def test_loop_refuses_a_load_not_the_row_s(tmp_path, iset, load):
+    T1, *_ = two_poles(LOOP_F, 1e4, 1e2, 1e6)
+    records = loop_records(T1, T1, iset=iset, sink=iset != 0)
+    assert_refused(run_post("loop", write_records(tmp_path, records), load=load), r"wrong load \(loop_op.dat\)")
+
+
+def test_loop_takes_a_load_within_half_a_percent(tmp_path):
+    T1, *_ = two_poles(LOOP_F, 1e4, 1e2, 1e6)
+    T2, *_ = two_poles(LOOP_F, 3e3, 3e2, 2e6)
+    records = loop_records(T1, T2, iset=-20.08e-6)
+    assert_figures(run_post("loop", write_records(tmp_path, records), load=-20e-6), loop_default_figures())
+
+
+@pytest.mark.parametrize("load, match", [("none", "no SIGNOFF_ILOAD"), ("2e-5x", "not a number"),
+                                         ("nan", "not a number")])
+def test_loop_needs_the_row_s_load(tmp_path, load, match):
+    assert_refused(run_post("loop", write_records(tmp_path, loop_default()), load=load), match)
+
+
+# dc: the supply current for the ground current's plot
+
+
+@pytest.mark.parametrize("change", [lambda idd, isink: isink - 1e-6, lambda idd, isink: -idd])
+def test_dc_refuses_a_supply_current_below_the_load(tmp_path, change):
+    records = dc_records()
+    cols = records["dc.dat"]
+    cols["idd"] = change(cols["idd"], cols["isink"])
+    assert_refused(run_post("dc", write_records(tmp_path, records)), "not drawn from the supply")
+
+
+# brownout and dip: the lowest VOUT at 0 A once the supply falls
+
+
+@pytest.mark.parametrize("lows, low", [
+    ((1.02, 1.10, 1.15, 0.8), 1.02),
+    ((1.15, 1.10, 1.02, 0.8), 1.02),
+    ((1.15, 1.07, 1.12, 1.16), 1.07),
+])
+def test_dip_lowest_at_0_a(tmp_path, lows, low):
+    # the loaded copy's dip (0.8 V) is not a 0 A record's
+    result = run_post("dip", write_records(tmp_path, dip_records(lows=lows)))
+    assert result.returncode == 0, result.stderr
+    assert dict(figures(result.stdout))["vout_min_0a_v"] == pytest.approx(low, abs=1e-9)
+
+
+@pytest.mark.parametrize("bench, name", [("brownout", "brownout_0ma.dat"), ("dip", "dip_09.dat")])
+def test_low_after_fall_refuses_a_steady_supply(tmp_path, bench, name):
+    records = BENCHES[bench][0]()
+    records[name]["vdd"] = np.full_like(records[name]["time"], 1.6)
+    assert_refused(run_post(bench, write_records(tmp_path, records)), f"supply of {name}: never falls")
+
+
+def test_low_after_fall_from_the_fall_s_start(tmp_path):
+    # VOUT 1.1 V from 6 to 7.9 us, before the supply falls at 8 us: not counted
+    records = brownout_records()
+    cols = records["brownout_0ma.dat"]
+    t = cols["time"]
+    cols["vout"] = np.where((t > 6 * US) & (t < 7.9 * US), 1.1, cols["vout"])
+    result = run_post("brownout", write_records(tmp_path, records))
+    assert dict(figures(result.stdout))["vout_min_0a_v"] == pytest.approx(1.05, abs=1e-9)
+
+
+# Hand-made records in tests/cases (see its README)
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.mark.parametrize("bench, case, load, expected", [
+    ("step", "step_g1_return", None, {"g1_return_error_mv": 14.1666667, "t_dz_ns": 55.5555556}),
+    ("rebound", "rebound_staircase", None, {"rebound_mv": 60.0}),
+    ("brownout", "brownout_low", None, {"vout_min_0a_v": 1.12}),
+    ("dip", "dip_low", None, {"vout_min_0a_v": 1.09}),
+    ("loop", "loop_sourcing", "-2e-05", {"pm1_deg": 60.0, "pm2_deg": 50.0, "pm_deg": 50.0, "ugf_hz": 1000.0}),
+])
+def test_case_figures(bench, case, load, expected):
+    result = run_post(bench, CASES / case, load=load)
+    assert result.returncode == 0, result.stderr
+    got = dict(figures(result.stdout))
+    for name, value in expected.items():
+        assert got[name] == pytest.approx(value, abs=1e-6), name
+
+
+def test_case_source_levels():
+    result = run_post("source", CASES / "source_levels")
+    assert_figures(result, [("vout_v", 1.201, 1e-9), ("vout_v", 1.204, 1e-9), ("vout_v", 1.2075, 1e-9)])
+
+
+@pytest.mark.parametrize("bench, case, load, match", [
+    ("step0", "step0_g1_never_back", None, "G1 never comes within 50 mV of VDD after the falling edge at 30 us"),
+    ("step0", "step0_no_vdd", None, "no column 'vdd'"),
+    ("rebound", "rebound_unsettled", None, "level 1 mA ending at 70 us: not settled"),
+    ("source", "source_as_sink", None, "level 2, -2e-05, not reached"),
+    ("loop", "loop_sourcing_sink_sign", "-2e-05", "iset 0.02 mA, the row's load is -0.02 mA"),
+])
+def test_case_refused(bench, case, load, match):
+    assert_refused(run_post(bench, CASES / case, load=load), match)
