@@ -6,7 +6,7 @@
 module ldo_va(VDD, VSS, VREF, EN, VOUT, VSNS, VFBD, VFB);
     inout VDD, VSS, VREF, EN, VOUT, VSNS, VFBD, VFB;
     electrical VDD, VSS, VREF, EN, VOUT, VSNS, VFBD, VFB;
-    electrical vreff, v1, vcb, vm, g1, ncm;
+    electrical vreff, v1, vcb, vm, g1, ncm, sx, hs;
 
     // Defaults are the typical corner's card (1.8 V, 27 C); the model bench
     // writes a card for each corner.
@@ -52,11 +52,26 @@ module ldo_va(VDD, VSS, VREF, EN, VOUT, VSNS, VFBD, VFB);
     parameter real np2 = 1.345;
     parameter real lam2 = 0.1433;
 
+    // fast sink: K times M20's copy short of its reference
+    parameter real kf = 800 from [0:inf);
+    parameter real if_ref = 1.9e-7 from (0:inf);
+    parameter real q_sx = 1.7e-14 from (0:inf);  // SX's charge to its diode's turn-on
+    parameter real w_sx = 0.06 from (0:inf);  // the diode's slope over its turn-on
+
+    // holding sink, its drive in mA (1 V of hs = 1 mA)
+    parameter real ih_ref = 4.5e-7 from (0:inf);  // M18's current that SI holds
+    parameter real c_si = 1.2e-10 from (0:inf);  // SI's capacitance, referred to M18 and to hs
+    parameter real h_lo = -0.05;  // drive at SI = 0, below the sink's threshold
+    parameter real h_hi = 0.1;  // drive at SI's top
+    parameter real h_w = 0.005 from (0:inf);  // the sink's turn-on knee
+    parameter real k_ki = 0 from [0:inf);  // the fast path's diode current that charges SI, referred to M18
+
     // passives
     parameter real cg1 = 2.938e-12 from (0:inf);
     parameter real cgd1 = 4.336e-13 from [0:inf);  // MP1's gate to drain
     parameter real cgd2 = 5.198e-14 from [0:inf);  // MP2's gate to drain
     parameter real cq = 9.728e-14 from [0:inf);
+    parameter real cn = 1.8e-13 from [0:inf);  // G1 to VCB
     parameter real cm = 5.41e-12 from [0:inf);
     parameter real rm = 1198 from (0:inf);
     parameter real cc = 3.045e-12 from [0:inf);
@@ -69,6 +84,7 @@ module ldo_va(VDD, VSS, VREF, EN, VOUT, VSNS, VFBD, VFB);
 
     real ut, vdd, vsg1, vsg2, vsd, i_mp1, i_mp2, i_tail, x, i10, i11;
     real i14, i15, i16, i17, i19, i18, i21, ena, vs19;
+    real i_dx, h, hk;
 
     // log(1 + e^x) without overflow
     analog function real softplus;
@@ -169,8 +185,34 @@ module ldo_va(VDD, VSS, VREF, EN, VOUT, VSNS, VFBD, VFB);
         I(VDD, g1) <+ cg1 * ddt(V(VDD, g1));
         I(VDD, g1) <+ (1 - ena) * 1e-4 * V(VDD, g1);
 
+        // LIGHT-LOAD RECOVERY
+        // The sink's enable latch is left out (always set), because the
+        // model bench starts from a regulating state: both sinks follow EN.
+
+        // fast sink: SX (1 at its diode's turn-on) charges with the
+        // reference against M20's copy, which leaves saturation as SX
+        // nears 0 V; the diode takes the shortfall and the sink copies it.
+        // The diode turns linear above its turn-on and SX leaks 1% of the
+        // reference, so that Newton's steps come back with M18 off.
+        i_dx = if_ref * softplus((V(sx, VSS) - 1) / w_sx);
+        I(VSS, sx) <+ if_ref - i18 * tanh(V(sx, VSS) / 0.1);
+        I(sx, VSS) <+ i_dx + 0.01 * if_ref * V(sx, VSS) + q_sx * ddt(V(sx, VSS));
+        I(VOUT, VSS) <+ ena * kf * i_dx;
+
+        // holding sink: SI integrates its reference, and k_ki times the
+        // fast path's diode current while that conducts, against M18's
+        // current, between rails past which each current turns linear; hs
+        // is the degenerated sink's drive. A conductance of 1% of the
+        // reference across the range gives SI a DC solution between them.
+        h = V(hs, VSS);
+        hk = 0.02 * (h_hi - h_lo);
+        I(VSS, hs) <+ (ih_ref + k_ki * i_dx) * (1 - softplus((h - h_hi) / hk)) - i18 * (1 - softplus((h_lo - h) / hk));
+        I(hs, VSS) <+ 0.01 * ih_ref * (h - h_lo) / (h_hi - h_lo) + c_si * ddt(h);
+        I(VOUT, VSS) <+ ena * 1e-3 * smax(h, h_w);
+
         // COMPENSATION AND OUTPUT
         I(g1, vm) <+ cq * ddt(V(g1, vm));
+        I(g1, vcb) <+ cn * ddt(V(g1, vcb));
         // M19's channel couples G1's swing into VM while it is in triode:
         // a charge in G1's swing alone, c19 (1 - tanh(VSD / v19)) dVSD
         x = V(VDD, g1) / v19;

@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 K_OVER_Q = 8.617333262e-5  # V/K
 
@@ -276,3 +276,243 @@ def ramp_capacitance(t_fast, v_fast, i_fast, t_slow, v_slow, i_slow) -> float:
     if not cap > 0:
         raise ExtractError("the ramps give a capacitance that is not positive")
     return cap
+
+
+# LIGHT-LOAD RECOVERY
+
+
+def clean_falling(current, factor: float = 2.0) -> int:
+    """How many leading points of a falling I-V sweep come before a sink on
+    the same node shows: the sweep stops at the first current at or below
+    zero, or at the first step that falls more than ``factor`` times as
+    steeply in log current as any step before it. The point before that
+    step is dropped too (the sink is partly on there)."""
+    current = np.asarray(current, dtype=float)
+    if current.ndim != 1 or not np.all(np.isfinite(current)):
+        raise ExtractError("inputs hold NaN or infinite values")
+    if current.size < 5 or not current[0] > 0:
+        raise ExtractError("the sweep does not start with a current")
+    positive = current > 0
+    end = current.size if positive.all() else int(np.argmin(positive))
+    fall = -np.diff(np.log(current[:end]))
+    for k in range(3, fall.size):
+        if fall[k] > factor * max(float(fall[:k].max()), 1e-3):
+            end = k + 1
+            break
+    if end < current.size:
+        end -= 1
+    if end < 5:
+        raise ExtractError(f"only {end} points come before the sink")
+    return end
+
+
+def fit_sinks(i18, shortfall_current) -> dict[str, float]:
+    """The sinks' DC current on VOUT against M18's current, past the
+    holding sink's onset: hold + kf * smax(if_ref - i18, w), the holding
+    sink at its top and the fast sink K times M20's copy short of its
+    reference."""
+    i18, s = _finite(i18, shortfall_current)
+    if not np.all(s > 0):
+        raise ExtractError("the sinks' current is not positive past their onset")
+    order = np.argsort(i18)
+    i18, s = i18[order], s[order]
+    span = float(s.max() - s.min())
+    if not span > 0.1 * s.max():
+        raise ExtractError("the fast sink does not move across the sweep")
+    if np.corrcoef(i18, s)[0, 1] >= 0:
+        raise ExtractError("the sinks' current rises with M18's current")
+    hold0 = float(s[-1])
+    half = np.nonzero(s < hold0 + 0.5 * (float(s[0]) - hold0))[0]
+    ref0 = 2 * float(i18[half[0]]) if half.size and i18[half[0]] > 0 else float(np.median(i18))
+    k0 = max(float(s[0]) - hold0, 1e-12) / ref0
+
+    def model(p):
+        hold, kf, ref, w = p
+        return hold + kf * w * softplus((ref - i18) / w)
+
+    def residual(p):
+        return (model(p) - s) / span
+
+    lower = [0.0, 0.0, ref0 * 1e-2, ref0 * 1e-4]
+    upper = [2 * s.max(), 1e3 * k0, ref0 * 1e2, ref0]
+    p0 = [hold0, k0, ref0, 0.1 * ref0]
+    result = least_squares(residual, p0, bounds=(lower, upper), x_scale=[span, k0, ref0, ref0])
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    if not result.success or rms > 0.05:
+        raise ExtractError(f"sink fit leaves {rms * 100:.3g}% rms error of its span")
+    hold, kf, ref, w = (float(v) for v in result.x)
+    if np.count_nonzero(i18 < 0.5 * ref) < 3 or np.count_nonzero(i18 > 1.2 * ref) < 2:
+        raise ExtractError("the sweep does not reach both sides of the fast sink's reference")
+    return {"hold": hold, "kf": kf, "if_ref": ref, "w": w, "rms": rms}
+
+
+def _implicit(t, rate, slope, state0: float) -> np.ndarray:
+    """x(t) of dx/dt = rate(k, x) from state0 at t[0], by backward Euler on
+    t's own points (Newton on each step, slope = d rate / dx); rate(k, x)
+    is the right side at t[k]."""
+    x = np.empty(t.size)
+    x[0] = state0
+    for k in range(1, t.size):
+        h, prev = float(t[k] - t[k - 1]), x[k - 1]
+        u = prev
+        for _ in range(30):
+            g = u - prev - h * rate(k, u)
+            step = g / (1 - h * slope(k, u))
+            u -= step
+            if abs(step) < 1e-9 * (1 + abs(u)):
+                break
+        x[k] = u
+    return x
+
+
+def _rest(rate, low: float, high: float) -> float:
+    """The state at which rate(0, state) is zero, between low and high."""
+    if not rate(0, low) > 0 > rate(0, high):
+        raise ExtractError("the sink's equation has no rest state in its range")
+    return float(brentq(lambda x: rate(0, x), low, high, xtol=1e-12))
+
+
+def _sigmoid(x):
+    return 0.5 * (1 + np.tanh(0.5 * x))
+
+
+def sx_state(t, i18, if_ref: float, q_sx: float, w_sx: float) -> np.ndarray:
+    """The model's SX (1 at its diode's turn-on) under M18's current i18(t),
+    from its rest at the first point: q_sx dSX/dt = if_ref - i18 tanh(SX /
+    0.1) - if_ref softplus((SX - 1) / w_sx) - 0.01 if_ref SX."""
+    t, i18 = (np.asarray(a, dtype=float) for a in (t, i18))
+
+    def rate(k, u):
+        return (if_ref - i18[k] * np.tanh(u / 0.1) - if_ref * softplus((u - 1) / w_sx) - 0.01 * if_ref * u) / q_sx
+
+    def slope(k, u):
+        return (-i18[k] * 10 * (1 - np.tanh(u / 0.1) ** 2) - if_ref / w_sx * _sigmoid((u - 1) / w_sx)
+                - 0.01 * if_ref) / q_sx
+
+    return _implicit(t, rate, slope, _rest(rate, -1.0, 1 + 200 * w_sx))
+
+
+def fast_current(u, kf: float, if_ref: float, w_sx: float) -> np.ndarray:
+    """The fast sink's current at SX = u."""
+    return kf * if_ref * softplus((u - 1) / w_sx)
+
+
+def fit_fast_sink(t, current, i18, kf: float, if_ref: float) -> dict[str, float]:
+    """q_sx and w_sx of the fast sink from its current after M18 is cut
+    off (``current``, positive, with kf and if_ref from fit_sinks): the
+    charge that SX takes to its diode's turn-on sets the delay, and the
+    diode's slope the rise."""
+    t, current, i18 = _finite(t, current, i18)
+    if np.any(np.diff(t) <= 0):
+        raise ExtractError("times must rise")
+    top = kf * if_ref
+    if not (kf > 0 and if_ref > 0):
+        raise ExtractError("the fast sink's gain and reference must be positive")
+    if not current[-1] > 0.5 * top or not current[0] < 0.2 * top:
+        raise ExtractError("the fast sink does not turn on within the record")
+    t_half = float(t[np.argmax(current > 0.5 * top)] - t[0])
+    if not t_half > 0:
+        raise ExtractError("the fast sink is on from the record's start")
+
+    def residual(p):
+        u = sx_state(t, i18, if_ref, np.exp(p[0]), p[1])
+        return (fast_current(u, kf, if_ref, p[1]) - current) / top
+
+    best = None
+    for w0 in (0.03, 0.1):
+        p0 = [np.log(if_ref * t_half), w0]
+        result = least_squares(residual, p0, bounds=([p0[0] - 5, 0.005], [p0[0] + 5, 0.5]), x_scale=[0.3, 0.02])
+        if best is None or result.cost < best.cost:
+            best = result
+    rms = float(np.sqrt(np.mean(best.fun ** 2)))
+    if not best.success or rms > 0.1:
+        raise ExtractError(f"fast sink fit leaves {rms * 100:.3g}% rms error of its top")
+    return {"q_sx": float(np.exp(best.x[0])), "w_sx": float(best.x[1]), "rms": rms}
+
+
+def hs_state(t, i18, ih_ref: float, c_si: float, h_lo: float, h_hi: float, transfer=0.0) -> np.ndarray:
+    """The model's holding drive hs (in mA) under M18's current i18(t), from
+    its rest at the first point: c_si dhs/dt = (ih_ref + transfer) (1 -
+    softplus((hs - h_hi) / hk)) - i18 (1 - softplus((h_lo - hs) / hk)) -
+    0.01 ih_ref (hs - h_lo) / (h_hi - h_lo), hk = 0.02 (h_hi - h_lo);
+    transfer (a number or an array on t) is the fast path's share that
+    charges SI while it conducts."""
+    t, i18 = (np.asarray(a, dtype=float) for a in (t, i18))
+    charge = ih_ref + np.broadcast_to(np.asarray(transfer, dtype=float), t.shape)
+    hk = 0.02 * (h_hi - h_lo)
+    leak = 0.01 * ih_ref / (h_hi - h_lo)
+
+    def rate(k, h):
+        return (charge[k] * (1 - softplus((h - h_hi) / hk)) - i18[k] * (1 - softplus((h_lo - h) / hk))
+                - leak * (h - h_lo)) / c_si
+
+    def slope(k, h):
+        return (-charge[k] / hk * _sigmoid((h - h_hi) / hk) - i18[k] / hk * _sigmoid((h_lo - h) / hk) - leak) / c_si
+
+    return _implicit(t, rate, slope, _rest(rate, h_lo - 10 * hk, h_hi + 10 * hk))
+
+
+def holding_current(h, h_w: float) -> np.ndarray:
+    """The holding sink's current (A) at drive h (mA)."""
+    return 1e-3 * h_w * softplus(np.asarray(h, dtype=float) / h_w)
+
+
+def fit_holding(t, current, i18, ih_ref: float, h_hi: float) -> dict[str, float]:
+    """c_si, h_lo and h_w of the holding sink from its current (positive, in
+    A) while M18 is cut off and the fast path is held off, with its
+    reference ih_ref and its top h_hi (in mA) from the DC sweep: the delay
+    until the sink conducts gives h_lo, its ramp c_si and its turn-on the
+    knee h_w."""
+    t, current, i18 = _finite(t, current, i18)
+    if np.any(np.diff(t) <= 0):
+        raise ExtractError("times must rise")
+    if not (ih_ref > 0 and h_hi > 0):
+        raise ExtractError("the holding sink's reference and top must be positive")
+    top = 1e-3 * h_hi
+    rising = current > 0.1 * top
+    if not np.any(rising) or current[0] > 0.05 * top or current[-1] < 0.3 * top:
+        raise ExtractError("the holding sink does not turn on within the record")
+    t_on = float(t[np.argmax(rising)] - t[0])
+    later = current > 0.3 * top
+    t_ramp = max(float(t[np.argmax(later)] - t[0]) - t_on, 1e-9)
+    c0 = ih_ref * t_ramp / (0.2 * h_hi)
+    lo0 = -ih_ref * t_on / c0
+
+    def residual(p):
+        h = hs_state(t, i18, ih_ref, np.exp(p[0]), p[1], h_hi)
+        return (holding_current(h, p[2]) - current) / top
+
+    p0 = [np.log(c0), lo0, 0.05 * h_hi]
+    result = least_squares(residual, p0, bounds=([p0[0] - 3, 5 * lo0, 1e-3 * h_hi], [p0[0] + 3, 0.0, 0.5 * h_hi]),
+                           x_scale=[0.1, 0.1 * abs(lo0), 0.01 * h_hi])
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    if not result.success or rms > 0.05:
+        raise ExtractError(f"holding sink fit leaves {rms * 100:.3g}% rms error of its top")
+    return {"c_si": float(np.exp(result.x[0])), "h_lo": float(result.x[1]), "h_w": float(result.x[2]), "rms": rms}
+
+
+def fit_transfer(t, current, i18, p: dict[str, float]) -> dict[str, float]:
+    """k_ki, the fast path's share of its diode current that charges SI, from
+    both sinks' current (positive, in A) after M18 is cut off with both
+    free, and the card's other sink parameters (kf, if_ref, q_sx, w_sx,
+    ih_ref, c_si, h_lo, h_hi, h_w)."""
+    t, current, i18 = _finite(t, current, i18)
+    if np.any(np.diff(t) <= 0):
+        raise ExtractError("times must rise")
+    u = sx_state(t, i18, p["if_ref"], p["q_sx"], p["w_sx"])
+    i_dx = p["if_ref"] * softplus((u - 1) / p["w_sx"])
+    fast = p["kf"] * i_dx
+    top = float(fast.max()) + 1e-3 * p["h_hi"]
+    if not float(current[-1]) > float(fast[-1]) + 0.2e-3 * p["h_hi"]:
+        raise ExtractError("the holding sink does not follow the fast one within the record")
+
+    def residual(x):
+        h = hs_state(t, i18, p["ih_ref"], p["c_si"], p["h_lo"], p["h_hi"], x[0] * i_dx)
+        return (fast + holding_current(h, p["h_w"]) - current) / top
+
+    guess = 10 * p["ih_ref"] / p["if_ref"]
+    result = least_squares(residual, [guess], bounds=([0.0], [1e4 * guess]), x_scale=[guess])
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    if not result.success or rms > 0.1:
+        raise ExtractError(f"fast-to-holding transfer fit leaves {rms * 100:.3g}% rms error of the top")
+    return {"k_ki": float(result.x[0]), "rms": rms}

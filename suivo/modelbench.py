@@ -29,24 +29,57 @@ class BenchError(RuntimeError):
 # RUNNING NGSPICE
 
 
+# With the sink's integrator and enable latch some fixtures find no
+# operating point (gmin and source stepping fail, and so does the transient
+# op from them); those are run again with a plain transient op of 20 us.
+# Not for every fixture: the same line breaks MP2's sweep at tt (singular
+# matrix at MP1's source).
+OP_FAILED = ("operating point could not be simulated", "transient op failed")
+FIXTURE_OP = "optran 0 0 0 100n 20u 0\n"
+
+
 def ngspice(folder: Path, name: str, text: str) -> None:
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with log.open("w") as out:
+    try:
+        ngspice_many(folder, {name: text})
+    except BenchError:
+        log = (folder / f"{name}.log").read_text(errors="replace").lower()
+        if not any(k in log for k in OP_FAILED) or FIXTURE_OP in text:
+            raise
+        ngspice_many(folder, {name: text.replace(CONTROL_HEAD, CONTROL_HEAD + FIXTURE_OP, 1)})
+
+
+def ngspice_many(folder: Path, decks: dict[str, str]) -> None:
+    """Runs the decks side by side and checks each log."""
+    runs = {}
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
+        out = (folder / f"{name}.log").open("w")
+        runs[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+                                       stderr=subprocess.STDOUT), out)
+    failed = None
+    for name, (proc, out) in runs.items():
         try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT)
+            proc.wait(timeout=NGSPICE_TIMEOUT)
         except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}.sp ran past {NGSPICE_TIMEOUT} s") from None
-    text_log = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"{name}.sp: ngspice exited {done.returncode} (see {name}.log)")
-    for line in text_log.splitlines():
+            proc.kill()
+            proc.wait()
+            failed = failed or f"{name}.sp ran past {NGSPICE_TIMEOUT} s"
+        out.close()
+        if failed is None:
+            failed = log_fault(folder, name, proc.returncode)
+    if failed:
+        raise BenchError(failed)
+
+
+def log_fault(folder: Path, name: str, returncode: int) -> str | None:
+    if returncode != 0:
+        return f"{name}.sp: ngspice exited {returncode} (see {name}.log)"
+    for line in (folder / f"{name}.log").read_text(errors="replace").splitlines():
         low = line.lower()
         if low.startswith("error") or "fatal" in low or "timestep too small" in low \
                 or "no convergence" in low or "simulation(s) aborted" in low:
-            raise BenchError(f"{name}.sp: {line.strip()}")
+            return f"{name}.sp: {line.strip()}"
+    return None
 
 
 def include_cells(corner: dict) -> str:
@@ -65,18 +98,67 @@ set wr_singlescale
 set wr_vecnames
 """
 
-# THE LOAD STEP
+# THE LOAD STEPS
 
 
-def step_deck(folder: Path, corner: dict, dut: str, out: str) -> str:
-    stim = (f".include {ROOT / 'benches' / 'step_load.inc'}\n.param offstate={1 if dut == 'transistors' else 0}\n"
+def step0_stimulus(folder: Path) -> Path:
+    """The step0 deck's sources and sink (its element lines, less the
+    regulator) as an include in the run folder, so that the model bench
+    runs that bench's stimulus as the step bench's comes from step_load.inc."""
+    lines, keep, control = [], False, False
+    for raw in (ROOT / "benches" / "step0.sp").read_text().splitlines()[1:]:
+        low = raw.strip().lower()
+        if low.startswith(".control"):
+            control = True
+        if control:
+            control = not low.startswith(".endc")
+            continue
+        if low.startswith("+"):
+            if keep:
+                lines.append(raw)
+            continue
+        keep = bool(low) and low[0].isalpha() and low.split()[0] != "xdut"
+        if keep:
+            lines.append(raw)
+    names = {line.split()[0].lower() for line in lines if not line.startswith("+")}
+    for need in ("vdd", "iset", "xsink"):
+        if need not in names:
+            raise BenchError(f"benches/step0.sp holds no {need.upper()}")
+    path = folder / "step0_load.inc"
+    path.write_text("* The step0 deck's stimulus, taken from benches/step0.sp by the model bench\n"
+                    + "\n".join(lines) + "\n")
+    return path
+
+
+def pass_devices(netlist: str) -> list[str]:
+    """The instance names of MP1's devices, the PMOS of ldo_pass."""
+    names, inside = [], False
+    for raw in netlist.splitlines():
+        low = raw.split(";")[0].strip().lower()
+        if low.startswith(".subckt"):
+            inside = low.split()[1] == "ldo_pass"
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and low.startswith("x") and "sg13_hv_pmos" in low.split():
+            names.append(low.split()[0])
+    if not names:
+        raise BenchError("ldo_pass in the netlist holds no sg13_hv_pmos")
+    return names
+
+
+def mp1_probes(corner: dict, path: str) -> list[str]:
+    return [f"@n.{path}.{name}.nsg13_hv_pmos[ids]" for name in pass_devices(Path(corner["netlist"]).read_text())]
+
+
+def step_deck(folder: Path, corner: dict, dut: str, stimulus: Path, out: str) -> str:
+    stim = (f".include {stimulus}\n.param offstate={1 if dut == 'transistors' else 0}\n"
             f".include {ROOT / 'benches' / 'common.inc'}\n")
     if dut == "transistors":
         top = include_cells(corner) + "Xdut VDD 0 VREF EN VOUT ldo\n"
         probes = {"g1": "v(xdut.xl.g1)", "v1": "v(xdut.xl.xcore.v1)", "vm": "v(xdut.xl.xcore.vm)",
                   "vcb": "v(xdut.xl.xcore.vcb)", "vfb": "v(xdut.vfb)", "vreff": "v(xdut.xl.vreff)",
                   "iref": "@n.xdut.xl.xbias.xmr.nsg13_hv_nmos[ids]"}
-        mp1 = [f"@n.xdut.xl.xpass.xmp1_{k}.nsg13_hv_pmos[ids]" for k in range(10)]
+        mp1 = mp1_probes(corner, "xdut.xl.xpass")
     else:
         top = include_model(folder, corner) + "Xdut VDD 0 VREF EN VOUT ldo_model\n"
         probes = {"g1": "v(n.xdut.nldo#g1)", "v1": "v(n.xdut.nldo#v1)"}
@@ -84,7 +166,11 @@ def step_deck(folder: Path, corner: dict, dut: str, out: str) -> str:
     saves = ["v(vout)", "i(vset)", "i(visnk)", "i(vdd)"] + [p for p in probes.values()] + mp1
     lines = [f"model bench: {dut}, load step", top, stim]
     lines += [f".save {s}" for s in saves]
-    lines.append(CONTROL_HEAD + f"tran 2n {STEP_STOP:g}")
+    # The transistors at steps of at most 10 ns, not the step bench's 2 ns:
+    # their run takes a third of the time and their undershoot and overshoot
+    # move by under 0.5 mV (tt). The model keeps 2 ns, at which its own
+    # figures have settled.
+    lines.append(CONTROL_HEAD + f"tran 2n {STEP_STOP:g}" + (" 0 10n" if dut == "transistors" else ""))
     lines += ["let vout = v(vout)", "let iset = i(vset)", "let isink = i(visnk)", "let idd = -i(vdd)"]
     lines += [f"let {k} = {v}" for k, v in probes.items()]
     names = ["vout", "iset", "isink", "idd"] + list(probes)
@@ -111,16 +197,82 @@ VFBF VFBG 0 {vfb}
 NODES = {"v1": "xdut.xcore.v1", "g1": "xdut.g1", "vm": "xdut.xcore.vm", "vcb": "xdut.xcore.vcb"}
 
 
-def fixture(corner: dict, op: dict, title: str, held: dict[str, str], control: str) -> str:
+def sink_nodes(netlist: str) -> dict[str, str]:
+    """The paths of ldo_sink's SI, SX and enable latch (EQ, EQB) in the
+    fixture, in the extracted core (nets xsink_si ...) or in the schematic
+    (XSINK's si ...)."""
+    tokens, inside = set(), False
+    for raw in netlist.splitlines():
+        low = raw.split(";")[0].split("$")[0].strip().lower()
+        if low.startswith(".subckt"):
+            inside = low.split()[1] == "ldo_core"
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside:
+            tokens.update(low.split())
+    names = ("si", "sx", "eq", "eqb")
+    if {f"xsink_{n}" for n in names} <= tokens:
+        return {n: f"xdut.xcore.xsink_{n}" for n in names}
+    if "xsink" in tokens and "ldo_sink" in tokens:
+        return {n: f"xdut.xcore.xsink.{n}" for n in names}
+    raise BenchError("ldo_core in the netlist holds neither the nets xsink_si, _sx, _eq and _eqb nor an XSINK")
+
+
+def fixture(corner: dict, op: dict, title: str, held: dict[str, str], control: str,
+            saves: list[str] | None = None, sinks: bool = False, shunt: bool = False) -> str:
     """A deck of the regulator with VOUT and VFB at the op and the nodes in
     ``held`` (name -> source value, as SPICE text) held by voltage sources
-    V<NAME>."""
+    V<NAME>. Both sinks are held off (SI and SX at 0 V) unless ``sinks``;
+    ``shunt`` for DC sweeps."""
+    paths = dict(NODES, **sink_nodes(Path(corner["netlist"]).read_text()))
     text = [f"model bench: {title}", include_cells(corner),
             FIXTURE.format(vout=op["vout"], vfb=op["vfb"], **corner["params"])]
+    # The sink's enable latch held set, as in a regulating part: the DC op
+    # can land on its metastable point (EQ and EQB at 0.86 V at ff_hot,
+    # where a .nodeset does not move it), which keeps both sinks off. The
+    # sinks are held off unless measured: free, they cost a DC sweep at
+    # ss_cold two thirds of its time.
+    held = {"eq": f"{corner['vdd']:.6g}", "eqb": 0, **({} if sinks else {"si": 0, "sx": 0}), **held}
     for name, value in held.items():
-        text.append(f"V{name.upper()} {NODES[name]} 0 {value}")
+        text.append(f"V{name.upper()} {paths[name]} 0 {value}")
+    start = [f"v({n})={v:.6g}" for n, v in corner.get("nodeset", {}).items()
+             if n not in {paths[k] for k in held} | FIXTURE_NETS]
+    if start:
+        text.append(".nodeset " + "\n+ ".join(" ".join(start[k:k + 6]) for k in range(0, len(start), 6)))
+    # DC sweeps: 1 TOhm from every node to ground. Without it nodes left
+    # floating in DC (the sink latch's comparator, for one) sent the sweeps
+    # at ss_cold into gmin and source stepping again and again (M19's
+    # fixture 52 s, with it 10 s); the fits do not move. Not in the ramps
+    # and AC runs: there it also frees the soft start, which the op leaves
+    # part way at ss_cold (VREFF 0.394 V), and c1 and go1 move.
+    if shunt:
+        text.append(".option rshunt=1e12")
+    if saves:
+        text.append(".save all " + " ".join(saves))
     text.append(CONTROL_HEAD + control + "\n.endc\n.end\n")
     return "\n".join(text)
+
+
+FIXTURE_NETS = {"vdd", "vrefs", "vref", "en", "vout", "vsno", "vsns", "vfbg"}
+
+
+def starting_point(folder: Path, corner: dict, op: dict) -> None:
+    """Every node of a fixture with V1 and G1 at the op, as the starting
+    point (.nodeset) of later fixtures. At ss_cold an op without one takes
+    9 s (plain Newton, gmin and source stepping all fail before the
+    transient op), with one under 2 s; DC sweeps do not use it."""
+    ngspice(folder, "fixture_op", fixture(corner, op, "starting point", {"v1": op["v1"], "g1": op["g1"]},
+                                          "op\nset filetype=ascii\nwrite op.raw"))
+    lines = (folder / "op.raw").read_text().splitlines()
+    try:
+        names = [line.split() for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (ValueError, IndexError):
+        raise BenchError("op.raw of fixture_op is garbled") from None
+    if len(names) != len(values):
+        raise BenchError("op.raw of fixture_op holds fewer values than variables")
+    corner["nodeset"] = {n[1][2:-1]: v for n, v in zip(names, values)
+                         if n[2] == "voltage" and n[1].startswith("v(") and "#" not in n[1]}
 
 
 def phase1(folder: Path, corner: dict, op: dict) -> None:
@@ -135,23 +287,30 @@ def phase1(folder: Path, corner: dict, op: dict) -> None:
                       f"let vsweep = v(SWEPT)\nwrdata NAME_{k}.dat vsweep i_pass i_div ratio")
     body = "\n".join(sweeps)
 
+    # MP2 with MP1 off; past a few uA the sinks pull VOUT's current negative
+    # (the MP2 fit stops there, and a finer sweep takes the sinks)
     ngspice(folder, "fixture_mp2", fixture(corner, op, "MP2 against V1", {"v1": vdd, "g1": vdd},
-            body.replace("VSWEEP", f"vv1 0.2 {vdd} 5m").replace("SWEPT", NODES["v1"]).replace("NAME", "mp2")))
+            body.replace("VSWEEP", f"vv1 0.2 {vdd} 5m").replace("SWEPT", NODES["v1"]).replace("NAME", "mp2"),
+            sinks=True, shunt=True))
+
+    # MP1 from its own devices
+    mp1 = mp1_probes(corner, "xdut.xpass")
     ngspice(folder, "fixture_mp1", fixture(corner, op, "MP1 against G1", {"v1": vdd, "g1": vdd},
-            body.replace("VSWEEP", f"vg1 0 {vdd} 5m").replace("SWEPT", NODES["g1"]).replace("NAME", "mp1")))
+            body.replace("VSWEEP", f"vg1 0 {vdd} 5m").replace("SWEPT", NODES["g1"]).replace("NAME", "mp1")
+            .replace("let i_pass = i(voutf) + i(vsn)", f"let i_pass = {' + '.join(mp1)}"), saves=mp1, shunt=True))
 
     # M19 against VM in saturation, then its knee against G1 at VM's op
     ngspice(folder, "fixture_m19", fixture(corner, op, "M19 against VM and G1",
             {"v1": vdd, "g1": 0.5, "vm": vdd},
             f"dc vvm {vdd - 1.2:.6g} {vdd} 5m\nlet vm = v({NODES['vm']})\nlet i19 = i(vg1)\n"
             f"wrdata m19_vm.dat vm i19\nalter vvm dc={op['vm']:.6g}\n"
-            f"dc vg1 0 {vdd} 5m\nlet g1 = v({NODES['g1']})\nlet i19 = i(vg1)\nwrdata m19_g1.dat g1 i19"))
+            f"dc vg1 0 {vdd} 5m\nlet g1 = v({NODES['g1']})\nlet i19 = i(vg1)\nwrdata m19_g1.dat g1 i19", shunt=True))
 
     # M17 against VM with M15 cut off (VCB held high)
     ngspice(folder, "fixture_m17", fixture(corner, op, "M17 against VM",
             {"v1": vdd - 0.6, "g1": vdd, "vm": vdd, "vcb": vdd - 0.1},
             f"dc vvm {vdd - 1.2:.6g} {vdd} 5m\nlet vm = v({NODES['vm']})\nlet i17 = i(vv1)\n"
-            "wrdata m17_vm.dat vm i17"))
+            "wrdata m17_vm.dat vm i17", shunt=True))
 
     # pull-down against G1 and against V1, M19 off
     g_pd = vdd / 2
@@ -159,13 +318,13 @@ def phase1(folder: Path, corner: dict, op: dict) -> None:
             {"v1": op["v1"] - 0.2, "g1": g_pd, "vm": vdd},
             f"dc vg1 0 {vdd} 5m\nlet g1 = v({NODES['g1']})\nlet i21 = -i(vg1)\nwrdata pd_g1.dat g1 i21\n"
             f"alter vv1 dc={op['v1']:.6g}\n"
-            f"dc vv1 0.2 {vdd} 5m\nlet v1 = v({NODES['v1']})\nlet i21 = -i(vg1)\nwrdata pd_v1.dat v1 i21"))
+            f"dc vv1 0.2 {vdd} 5m\nlet v1 = v({NODES['v1']})\nlet i21 = -i(vg1)\nwrdata pd_v1.dat v1 i21", shunt=True))
 
     # node capacitances by a fast and a slow ramp over each node's range in the step
     def ramp(a: float, b: float) -> str:
         return (f"PWL(0 {a:.6g} 1u {a:.6g} 1.5u {b:.6g} 2u {b:.6g} 4u {a:.6g} 5u {a:.6g} "
                 f"10u {b:.6g} 11u {b:.6g})")
-    ramp_control = ("tran 2n 11u\nlet vnode = v(NODE)\nlet inode = -i(SRC)\n"
+    ramp_control = ("tran 10n 11u\nlet vnode = v(NODE)\nlet inode = -i(SRC)\n"
                     "wrdata NAME.dat vnode inode")
     ngspice(folder, "fixture_cg1", fixture(corner, op, "G1's capacitance",
             {"v1": op["v1"], "g1": ramp(op["g1"], op["g1_heavy"]), "vm": op["vm"]},
@@ -203,24 +362,25 @@ def phase2(folder: Path, corner: dict, op: dict, v1_points: list[float]) -> None
         runs.append(f"alter vv1 dc={v1:.6g}\ndc vfbf {op['vfb'] - 0.25:.6g} {op['vfb'] + 0.25:.6g} 0.5m\n"
                     f"let vfb = v(vfbg)\nlet iout = i(vv1)\nwrdata ea_{k}.dat vfb iout")
     ngspice(folder, "fixture_ea", fixture(corner, op, "EA output current against VFB",
-            {"v1": op["v1"], "g1": op["g1"]}, "\n".join(runs)))
+            {"v1": op["v1"], "g1": op["g1"]}, "\n".join(runs), shunt=True))
     ngspice(folder, "fixture_cas", fixture(corner, op, "cascode M15 against VCB",
             {"v1": op["v1"], "g1": op["g1"], "vcb": op["vcb"]},
             f"dc vvcb {max(op['vcb'] - 0.25, 0.02):.6g} {vdd - 0.05:.6g} 2m\nlet vcb = v({NODES['vcb']})\n"
-            "let isrc = i(vvcb)\nwrdata cas.dat vcb isrc"))
+            "let isrc = i(vvcb)\nwrdata cas.dat vcb isrc", shunt=True))
 
 
 # PASSIVES from the netlist that signoff simulates
 
 ROLES = {("cap_cmim", frozenset({"voutc", "vcb"})): "cc",
          ("cap_cmim", frozenset({"g1", "vm"})): "cq",
+         ("cap_cmim", frozenset({"g1", "vcb"})): "cn",
          ("cap_cmim", frozenset({"g1", "ncm"})): "cm",
          ("rppd", frozenset({"ncm", "vout"})): "rm"}
 
 
 def core_passives(netlist: str) -> dict[str, str]:
-    """The instance line (model and sizes) of Cc, Cq, Cm and Rm in ldo_core,
-    by the nets that they join."""
+    """The instance line (model and sizes) of Cc, Cq, Cn, Cm and Rm in
+    ldo_core, by the nets that they join."""
     found: dict[str, list[str]] = {}
     inside = False
     for raw in netlist.splitlines():
@@ -241,7 +401,7 @@ def core_passives(netlist: str) -> dict[str, str]:
                 if frozenset(tokens[1:3]) == nets:
                     sizes = " ".join(t for t in tokens[at + 1:] if "=" in t)
                     found.setdefault(role, []).append(f"{model} {sizes}")
-    for role in ("cc", "cq", "cm", "rm"):
+    for role in ("cc", "cq", "cn", "cm", "rm"):
         if len(found.get(role, [])) != 1:
             raise BenchError(f"ldo_core in the netlist holds {len(found.get(role, []))} devices for {role}")
     return {role: found[role][0] for role in found}
@@ -249,16 +409,17 @@ def core_passives(netlist: str) -> dict[str, str]:
 
 def passives(folder: Path, corner: dict, devices: dict[str, str]) -> dict[str, float]:
     lines = ["model bench: compensation parts alone", f".include {corner['header']}"]
-    for role in ("cc", "cq", "cm"):
+    for role in ("cc", "cq", "cn", "cm"):
         lines.append(f"V{role} N{role} 0 dc 0 ac 1\nX{role} N{role} 0 {devices[role]}")
     model, sizes = devices["rm"].split(" ", 1)
     lines.append(f"Vrm Nrm 0 dc 1\nXrm Nrm 0 0 {model} {sizes}")
     lines.append(CONTROL_HEAD + "op\nlet rm = -1 / i(vrm)\nwrdata rm.dat rm\nac lin 1 1e6 1e6\n"
                  "let cc = imag(i(vcc)) / (-2 * pi * 1e6)\nlet cq = imag(i(vcq)) / (-2 * pi * 1e6)\n"
-                 "let cm = imag(i(vcm)) / (-2 * pi * 1e6)\nwrdata caps.dat cc cq cm\n.endc\n.end\n")
+                 "let cn = imag(i(vcn)) / (-2 * pi * 1e6)\nlet cm = imag(i(vcm)) / (-2 * pi * 1e6)\n"
+                 "wrdata caps.dat cc cq cn cm\n.endc\n.end\n")
     ngspice(folder, "passives", "\n".join(lines))
     caps = read_table(folder / "caps.dat")
-    values = {k: caps.value(k) for k in ("cc", "cq", "cm")}
+    values = {k: caps.value(k) for k in ("cc", "cq", "cn", "cm")}
     values["rm"] = read_table(folder / "rm.dat").value("rm")
     for k, v in values.items():
         if not v > 0:
@@ -296,6 +457,8 @@ def fit_all(folder: Path, corner: dict, op: dict, passive: dict[str, float]) -> 
         vsg, vsd, cur = [], [], []
         for k, vout in enumerate(vouts):
             v, i = table(folder, f"{name}_{k}.dat", "vsweep", "i_pass")
+            n = ex.clean_falling(i)
+            v, i = v[:n], i[:n]
             vsg.append(vg_to_vsg(v))
             vsd.append(np.full_like(v, vdd - vout))
             cur.append(i)
@@ -324,13 +487,29 @@ def fit_all(folder: Path, corner: dict, op: dict, passive: dict[str, float]) -> 
     pd = ex.fit_pulldown(i_ref, i21 / math.tanh((vdd / 2) / knee))
     p.update(k18=pd["k"], i21max=pd["imax"])
 
-    v, i = table(folder, "cg1.dat", "vnode", "inode")
-    t = read_sweep(folder / "cg1.dat", "time", stop=11e-6).col("time")
-    fast, slow = (t > 1.0 * US) & (t < 1.5 * US), (t > 5.0 * US) & (t < 10 * US)
-    cg1_total = ex.ramp_capacitance(t[fast], v[fast], i[fast], t[slow], v[slow], i[slow])
-    v, i = table(folder, "c1.dat", "vnode", "inode")
-    t = read_sweep(folder / "c1.dat", "time", stop=11e-6).col("time")
-    c1 = ex.ramp_capacitance(t[fast], v[fast], i[fast], t[slow], v[slow], i[slow])
+    # Sinks against M18's current, from the fine sweep past their onset:
+    # the holding sink steps up and holds, and the fast one adds K times
+    # its shortfall. The fit starts 6 mV past the holding sink's step; the
+    # holding reference is M18's current where the sinks are at half of it.
+    v, i = table(folder, "sinks.dat", "vsweep", "i_pass")
+    vsg = vdd - v
+    sink = ex.ekv(vsg, vdd - op["vout"], mp2["isp"], mp2["vt"], mp2["n"], mp2["lam"], ut) - i
+    i18 = ex.ekv(vsg, 1.0, mp2["isp"], mp2["vt"], mp2["n"], 0.0, ut) / pd["k"]
+    on = int(np.argmax(np.diff(sink))) + 3
+    sinks = ex.fit_sinks(i18[on:], sink[on:])
+    half = int(np.argmax(sink > 0.5 * sinks["hold"]))
+    if half < 1:
+        raise ex.ExtractError("the sinks' sweep starts past their onset")
+    p.update(kf=sinks["kf"], if_ref=sinks["if_ref"], h_hi=sinks["hold"] * 1e3,
+             ih_ref=float(np.interp(0.5 * sinks["hold"], sink[half - 1:half + 1], i18[half - 1:half + 1])))
+
+    def ramps(name: str) -> float:
+        v, i = table(folder, f"{name}.dat", "vnode", "inode")
+        t = read_sweep(folder / f"{name}.dat", "time", stop=11e-6).col("time")
+        fast, slow = (t > 1.0 * US) & (t < 1.5 * US), (t > 5.0 * US) & (t < 10 * US)
+        return ex.ramp_capacitance(t[fast], v[fast], i[fast], t[slow], v[slow], i[slow])
+
+    cg1_total, c1 = ramps("cg1"), ramps("c1")
 
     def adm(name: str, f_cap: float = 1e6) -> tuple[float, float]:
         data = read_sweep(folder / f"y_{name}.dat", "frequency", stop=1e8)
@@ -353,10 +532,10 @@ def fit_all(folder: Path, corner: dict, op: dict, passive: dict[str, float]) -> 
     c19 = c19_op / (1 - math.tanh((vdd - op["g1"]) / p["v19"]))
     ramp_grid = np.linspace(op["g1_heavy"], op["g1"], 50)
     c19_ramp = float(np.mean(c19 * (1 - np.tanh((vdd - ramp_grid) / p["v19"]))))
-    p.update(c1=c1 - cgd2, go1=go1, v1q=op["v1"], cvm=cvm - passive["cq"], cvcb=cvcb - passive["cc"],
-             cfb=cfb, cg1=cg1_total - passive["cq"] - cm_eff - cgd1 - c19_ramp,
+    p.update(c1=c1 - cgd2, go1=go1, v1q=op["v1"], cvm=cvm - passive["cq"], cvcb=cvcb - passive["cc"] - passive["cn"],
+             cfb=cfb, cg1=cg1_total - passive["cq"] - passive["cn"] - cm_eff - cgd1 - c19_ramp,
              cout=cout - passive["cc"] - cm_eff - cgd1 - cgd2, cgd1=cgd1, cgd2=cgd2, c19=c19,
-             cq=passive["cq"], cm=passive["cm"], rm=passive["rm"], cc=passive["cc"])
+             cq=passive["cq"], cn=passive["cn"], cm=passive["cm"], rm=passive["rm"], cc=passive["cc"])
     for k in ("cvm", "cvcb", "cg1", "cout", "cgd1", "cgd2", "c1", "c19"):
         if not p[k] > 0:
             raise ex.ExtractError(f"{k} comes out at {p[k]:.4g} F after the explicit capacitors")
@@ -404,10 +583,81 @@ def fit_ea(folder: Path, corner: dict, op: dict, p: dict, v1_points: list[float]
     p["vcb_max"] = float(vcb[above][np.argmax(isrc[above] < target)]) if np.any(isrc[above] < target) else vdd
 
 
+# LIGHT-LOAD RECOVERY: both sinks against V1 past their onset, and after
+# M18 is cut off (V1 stepped to VDD); G1 held at VDD
+
+
+def sinks_sweep(folder: Path, corner: dict, op: dict) -> None:
+    """V1 in 2 mV steps over the sinks' onset, from MP2's coarse sweep:
+    both sinks come on within 20-40 mV of V1."""
+    vdd = corner["vdd"]
+    v, i = table(folder, "mp2_0.dat", "vsweep", "i_pass")
+    past = np.nonzero(i < 0)[0]
+    if not past.size:
+        raise ex.ExtractError("the sinks do not turn on in MP2's sweep")
+    start = float(v[past[0]]) - 0.02
+    ngspice(folder, "fixture_sinks", fixture(
+        corner, op, "sinks against V1", {"v1": vdd, "g1": vdd},
+        f"dc vv1 {start:.6g} {min(start + 0.16, vdd):.6g} 2m\nlet vsweep = v({NODES['v1']})\n"
+        "let i_pass = i(voutf) + i(vsn)\nwrdata sinks.dat vsweep i_pass", sinks=True, shunt=True))
+
+SINK_EDGE = 0.2e-6
+FAST_STOP = 1.2e-6   # the fast sink's record, fine steps
+BOTH_STOP = 3e-6   # both sinks free: the fast path charges SI
+HOLD_STOP = 80e-6   # the holding sink alone, coarse steps
+HOLD_START = 1e-6   # after the edge, the fast sink has settled
+
+
+def recovery(folder: Path, corner: dict, op: dict) -> None:
+    """Three records after M18 is cut off: the fast sink with SI held at
+    0 V, the holding sink with SX held at 0 V, and both free."""
+    vdd = corner["vdd"]
+    v1 = f"PWL(0 {op['v1']:.6g} {SINK_EDGE:g} {op['v1']:.6g} {SINK_EDGE + 10e-9:g} {vdd:.6g})"
+    probe = f"let v1 = v({NODES['v1']})\nlet i_pass = i(voutf) + i(vsn)\n"
+    for name, held, stop, tmax in (("sink_fast", {"si": 0}, FAST_STOP, "2n"), ("sink_hold", {"sx": 0}, HOLD_STOP, "200n"),
+                                   ("sink", {}, BOTH_STOP, "2n")):
+        ngspice(folder, f"fixture_{name}", fixture(
+            corner, op, f"sinks after M18 is cut off ({name})", {"v1": v1, "g1": vdd, **held},
+            f"tran 1n {stop:g} 0 {tmax}\n{probe}wrdata {name}.dat v1 i_pass", sinks=True))
+
+
+def fit_recovery(folder: Path, corner: dict, op: dict, p: dict) -> None:
+    vdd, ut = corner["vdd"], ex.thermal_voltage(corner["temp"])
+
+    def record(name: str, stop: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+        """Time, M18's current and the sinks' current (MP2's, from its fit,
+        less what reaches the held VOUT)."""
+        data = read_sweep(folder / f"{name}.dat", "time", stop=stop)
+        t, v1, i_pass = data.col("time"), data.col("v1"), data.col("i_pass")
+        vsg = vdd - v1
+        mp2 = ex.ekv(vsg, vdd - op["vout"], p["isp2"], p["vt2"], p["np2"], p["lam2"], ut)
+        i18 = ex.ekv(vsg, 1.0, p["isp2"], p["vt2"], p["np2"], 0.0, ut) / p["k18"]
+        return t, i18, mp2 - i_pass
+
+    # The DC sweep's split of the sinks' top between the two is loose: SI
+    # keeps rising as M18's current falls below the holding reference. The
+    # fast sink alone sets its gain, and the holding sink takes the rest of
+    # the DC top.
+    t, i18, current = record("sink_fast", FAST_STOP)
+    fast_top = float(np.interp(SINK_EDGE + HOLD_START, t, current))
+    top = p["kf"] * p["if_ref"] + 1e-3 * p["h_hi"]
+    if not 0 < fast_top < top:
+        raise ex.ExtractError(f"the fast sink settles at {fast_top:.4g} A, the sinks' DC top is {top:.4g} A")
+    p.update(kf=fast_top / p["if_ref"], h_hi=1e3 * (top - fast_top))
+    p.update({k: v for k, v in ex.fit_fast_sink(t, current, i18, p["kf"], p["if_ref"]).items() if k != "rms"})
+
+    t, i18, current = record("sink_hold", HOLD_STOP)
+    p.update({k: v for k, v in ex.fit_holding(t, current, i18, p["ih_ref"], p["h_hi"]).items() if k != "rms"})
+
+    t, i18, current = record("sink", BOTH_STOP)
+    p["k_ki"] = ex.fit_transfer(t, current, i18, p)["k_ki"]
+
+
 PARAM_ORDER = ["vos", "n1", "it0", "k9b", "is_fold", "isp15", "vx15", "vcb_max", "go1", "v1q", "c1", "cvcb",
                "cvm", "cfb", "isp16", "vt16", "n16", "isp19", "vt19", "n19", "v19", "k18", "i21max", "v21",
-               "isp1", "vt1", "np1", "lam1", "isp2", "vt2", "np2", "lam2", "cg1", "cgd1", "cgd2", "c19", "cq", "cm", "rm", "cc",
-               "cout", "rdiv", "ratio", "iq0"]
+               "isp1", "vt1", "np1", "lam1", "isp2", "vt2", "np2", "lam2", "kf", "if_ref", "q_sx", "w_sx", "ih_ref",
+               "c_si", "h_lo", "h_hi", "h_w", "k_ki", "cg1", "cgd1", "cgd2", "c19", "cq", "cn", "cm", "rm", "cc", "cout",
+               "rdiv", "ratio", "iq0"]
 
 
 def write_card(folder: Path, corner: dict, p: dict) -> None:
@@ -484,13 +734,14 @@ def model_loop(folder: Path, corner: dict, k: int, iload: float) -> tuple[float,
     return pms[0], pms[1]
 
 
-def step_measure(folder: Path, name: str, transistors: bool) -> dict[str, float]:
-    """The step bench's figures on tr_step.dat or model_step.dat."""
+def step_measure(folder: Path, name: str, transistors: bool, low: float) -> dict[str, float]:
+    """The step bench's figures on tr_step.dat or model_step.dat (and the
+    step0 bench's on tr_step0.dat and model_step0.dat)."""
     data = read_sweep(folder / f"{name}.dat", "time", stop=STEP_STOP)
     cols = {n: data.col(n) for n in ("time", "vout", "iset", "isink")}
     extra = {n: data.col(n) for n in ("iref", "i_mp1", "i_mp2")} if transistors else {}
     named: dict[str, list[float]] = {}
-    for k, v in step_figures(cols["time"], cols["vout"], cols["iset"], cols["isink"], STEP_LOW["step"], **extra):
+    for k, v in step_figures(cols["time"], cols["vout"], cols["iset"], cols["isink"], low, **extra):
         named.setdefault(k, []).append(v)
     return {"undershoot_mv": named["undershoot_mv"][0], "overshoot_mv": named["overshoot_mv"][0],
             "settle_rise_us": named["settle_us"][0], "settle_fall_us": named["settle_us"][1]}
@@ -521,28 +772,35 @@ def run() -> list[tuple[str, float]]:
         if not Path(corner[f]).is_file():
             raise BenchError(f"{corner[f]} is missing")
 
-    ngspice(folder, "tr_step", step_deck(folder, corner, "transistors", "tr_step.dat"))
+    stimulus = {"step": ROOT / "benches" / "step_load.inc", "step0": step0_stimulus(folder)}
+    ngspice_many(folder, {f"tr_{b}": step_deck(folder, corner, "transistors", stimulus[b], f"tr_{b}.dat")
+                          for b in stimulus})
     op = operating_point(folder)
-    tr = step_measure(folder, "tr_step", transistors=True)
+    tr = {b: step_measure(folder, f"tr_{b}", True, STEP_LOW[b]) for b in stimulus}
 
+    starting_point(folder, corner, op)
     phase1(folder, corner, op)
+    sinks_sweep(folder, corner, op)
     passive = passives(folder, corner, core_passives(Path(corner["netlist"]).read_text()))
     p, v1_points = fit_all(folder, corner, op, passive)
     phase2(folder, corner, op, v1_points)
     fit_ea(folder, corner, op, p, v1_points)
+    recovery(folder, corner, op)
+    fit_recovery(folder, corner, op, p)
     p.update(divider(folder, op))
     p["iq0"] = 0.0
     write_card(folder, corner, p)
 
-    ngspice(folder, "model_step", step_deck(folder, corner, "model", "model_step.dat"))
-    mod = step_measure(folder, "model_step", transistors=False)
+    ngspice_many(folder, {f"model_{b}": step_deck(folder, corner, "model", stimulus[b], f"model_{b}.dat")
+                          for b in stimulus})
+    mod = {b: step_measure(folder, f"model_{b}", False, STEP_LOW[b]) for b in stimulus}
     data = read_sweep(folder / "model_step.dat", "time", stop=STEP_STOP)
     t = data.col("time")
     mop = {k: m.window_mean(t, data.col(k), 19 * US, 20 * US) for k in ("v1", "g1", "idd", "vout")}
     op_err = max(abs(mop["v1"] - op["v1"]), abs(mop["g1"] - op["g1"]))
 
     # The supply draw outside the modelled branches, from the 0.1 mA op. The
-    # supply is an ideal source, so iq0 moves no node of the step above.
+    # supply is an ideal source, so iq0 moves no node of the steps above.
     p["iq0"] = op["idd"] - mop["idd"]
     write_card(folder, corner, p)
     margins = [model_loop(folder, corner, k, iload) for k, iload in enumerate(LOOP_LOADS)]
@@ -551,18 +809,28 @@ def run() -> list[tuple[str, float]]:
     (folder / "card.inc").write_text((folder / "params.inc").read_text())
     print(f"suivo.modelbench: op at 0.1 mA, transistors V1 {op['v1']:.4f} G1 {op['g1']:.4f} VOUT {op['vout']:.4f}; "
           f"model V1 {mop['v1']:.4f} G1 {mop['g1']:.4f} VOUT {mop['vout']:.4f}", file=sys.stderr)
+
+    def err(b: str, name: str) -> float:
+        return abs(mod[b][name] - tr[b][name])
+
     return [
-        ("undershoot_err_mv", abs(mod["undershoot_mv"] - tr["undershoot_mv"])),
-        ("overshoot_err_mv", abs(mod["overshoot_mv"] - tr["overshoot_mv"])),
-        ("undershoot_mv", mod["undershoot_mv"]),
-        ("overshoot_mv", mod["overshoot_mv"]),
-        ("settle_us", mod["settle_rise_us"]),
-        ("settle_us", mod["settle_fall_us"]),
+        ("undershoot_err_mv", err("step", "undershoot_mv")),
+        ("overshoot_err_mv", err("step", "overshoot_mv")),
+        ("undershoot0_err_mv", err("step0", "undershoot_mv")),
+        ("overshoot0_err_mv", err("step0", "overshoot_mv")),
+        ("undershoot_mv", mod["step"]["undershoot_mv"]),
+        ("overshoot_mv", mod["step"]["overshoot_mv"]),
+        ("settle_us", mod["step"]["settle_rise_us"]),
+        ("settle_us", mod["step"]["settle_fall_us"]),
+        ("undershoot0_mv", mod["step0"]["undershoot_mv"]),
+        ("overshoot0_mv", mod["step0"]["overshoot_mv"]),
         ("pm1_deg", min(pm1 for pm1, _ in margins)),
         ("pm2_deg", min(pm2 for _, pm2 in margins)),
         ("op_err_mv", op_err * 1e3),
-        ("tr_undershoot_mv", tr["undershoot_mv"]),
-        ("tr_overshoot_mv", tr["overshoot_mv"]),
+        ("tr_undershoot_mv", tr["step"]["undershoot_mv"]),
+        ("tr_overshoot_mv", tr["step"]["overshoot_mv"]),
+        ("tr_undershoot0_mv", tr["step0"]["undershoot_mv"]),
+        ("tr_overshoot0_mv", tr["step0"]["overshoot_mv"]),
     ]
 
 

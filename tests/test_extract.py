@@ -468,3 +468,196 @@ def test_ramp_capacitance_refuses(case, match):
     }[case]
     with pytest.raises(ex.ExtractError, match=match):
         ex.ramp_capacitance(*args)
+
+
+# LIGHT-LOAD RECOVERY
+
+
+def falling_sweep(points=60, sink_at=None, drop=30.0):
+    # an exponential fall of one decade over the sweep, and past sink_at a
+    # sink that takes the current down much faster
+    x = np.arange(points)
+    current = 1e-4 * 10 ** (-x / points)
+    if sink_at is not None:
+        current = current * np.exp(-drop * np.clip(x - sink_at, 0, None) / points)
+    return current
+
+
+def test_clean_falling_whole_sweep():
+    assert ex.clean_falling(falling_sweep()) == 60
+
+
+def test_clean_falling_stops_before_a_sink():
+    # the step into the sink's range and the point before it are dropped
+    assert ex.clean_falling(falling_sweep(sink_at=40)) == 40
+
+
+def test_clean_falling_stops_at_zero():
+    current = falling_sweep()
+    current[30:] = -1e-6
+    assert ex.clean_falling(current) == 29
+
+
+@pytest.mark.parametrize("case, match", [
+    ("nan", "NaN"),
+    ("short", "does not start|only"),
+    ("negative start", "does not start"),
+    ("early sink", "only"),
+])
+def test_clean_falling_refuses(case, match):
+    current = {
+        "nan": with_nan(falling_sweep()),
+        "short": falling_sweep()[:4],
+        "negative start": -falling_sweep(),
+        "early sink": falling_sweep(sink_at=4, drop=300.0),
+    }[case]
+    with pytest.raises(ex.ExtractError, match=match):
+        ex.clean_falling(current)
+
+
+def sinks_curve(i18, hold=60e-6, kf=800.0, ref=0.2e-6, w=0.01e-6):
+    return hold + kf * w * ex.softplus((ref - i18) / w)
+
+
+@pytest.mark.parametrize("hold, kf, ref", [(60e-6, 800.0, 0.2e-6), (20e-6, 300.0, 0.5e-6)])
+def test_fit_sinks_recovers(hold, kf, ref):
+    i18 = np.geomspace(ref / 100, ref * 20, 80)
+    got = ex.fit_sinks(i18, sinks_curve(i18, hold, kf, ref, 0.05 * ref))
+    assert got["hold"] == pytest.approx(hold, rel=0.02)
+    assert got["kf"] == pytest.approx(kf, rel=0.02)
+    assert got["if_ref"] == pytest.approx(ref, rel=0.02)
+
+
+@pytest.mark.parametrize("case, match", [
+    ("flat", "does not move"),
+    ("rising", "rises"),
+    ("one side", "both sides"),
+    ("off", "not positive"),
+])
+def test_fit_sinks_refuses(case, match):
+    i18 = np.geomspace(2e-9, 4e-6, 80)
+    s = sinks_curve(i18)
+    args = {
+        "flat": (i18, np.full_like(i18, 60e-6)),
+        "rising": (i18, s[::-1]),
+        "one side": (i18[i18 > 0.11e-6], s[i18 > 0.11e-6]),
+        "off": (i18, s - 70e-6),
+    }[case]
+    with pytest.raises(ex.ExtractError, match=match):
+        ex.fit_sinks(*args)
+
+
+def cut_off(stop, points, edge=0.1e-6, level=2e-6):
+    # M18's current falls from level to 0 over 10 ns at edge
+    t = np.linspace(0.0, stop, points)
+    return t, level * np.clip(1 - (t - edge) / 10e-9, 0, 1)
+
+
+def test_sx_state_rests_low_and_charges_at_its_reference():
+    t, i18 = cut_off(0.4e-6, 4001)
+    u = ex.sx_state(t, i18, 0.2e-6, 20e-15, 0.03)
+    assert 0 < u[0] < 0.02
+    # below the diode's turn-on SX charges at if_ref / q_sx
+    mid = (t > 0.15e-6) & (u < 0.6)
+    slope = np.polyfit(t[mid], u[mid], 1)[0]
+    assert slope == pytest.approx(0.2e-6 / 20e-15, rel=0.03)
+    # and then rests where the diode takes the whole reference
+    assert ex.fast_current(u[-1], 800.0, 0.2e-6, 0.03) == pytest.approx(800 * 0.2e-6, rel=0.03)
+
+
+@pytest.mark.parametrize("q_sx, w_sx", [(20e-15, 0.03), (50e-15, 0.08)])
+def test_fit_fast_sink_recovers(q_sx, w_sx):
+    t, i18 = cut_off(0.6e-6, 1201)
+    current = ex.fast_current(ex.sx_state(t, i18, 0.2e-6, q_sx, w_sx), 800.0, 0.2e-6, w_sx)
+    got = ex.fit_fast_sink(t, current, i18, 800.0, 0.2e-6)
+    assert got["q_sx"] == pytest.approx(q_sx, rel=0.02)
+    assert got["w_sx"] == pytest.approx(w_sx, rel=0.05)
+
+
+@pytest.mark.parametrize("case, match", [
+    ("never on", "does not turn on"),
+    ("on from the start", "does not turn on|from the record's start"),
+    ("no gain", "must be positive"),
+    ("backwards", "times must rise"),
+])
+def test_fit_fast_sink_refuses(case, match):
+    t, i18 = cut_off(0.6e-6, 1201)
+    current = ex.fast_current(ex.sx_state(t, i18, 0.2e-6, 20e-15, 0.03), 800.0, 0.2e-6, 0.03)
+    args = {
+        "never on": (t, 0.1 * current, i18, 800.0, 0.2e-6),
+        "on from the start": (t, np.full_like(t, 160e-6), i18, 800.0, 0.2e-6),
+        "no gain": (t, current, i18, 0.0, 0.2e-6),
+        "backwards": (t[::-1], current, i18, 800.0, 0.2e-6),
+    }[case]
+    with pytest.raises(ex.ExtractError, match=match):
+        ex.fit_fast_sink(*args)
+
+
+def holding_record(c_si=50e-12, h_lo=-0.07, h_w=0.01, ih_ref=0.4e-6, h_hi=0.12):
+    t, i18 = cut_off(40e-6, 2001, edge=0.2e-6)
+    h = ex.hs_state(t, i18, ih_ref, c_si, h_lo, h_hi)
+    return t, 1e-3 * h_w * ex.softplus(h / h_w), i18, h
+
+
+def test_hs_state_ramps_from_its_bottom_rail():
+    t, _, _, h = holding_record()
+    assert h[0] == pytest.approx(-0.07, abs=0.01)
+    mid = (t > 5e-6) & (h > -0.05) & (h < 0.1)
+    slope = np.polyfit(t[mid], h[mid], 1)[0]
+    assert slope == pytest.approx(0.4e-6 / 50e-12, rel=0.03)
+    assert h[-1] == pytest.approx(0.12, abs=0.01)
+
+
+@pytest.mark.parametrize("c_si, h_lo, h_w", [(50e-12, -0.07, 0.01), (80e-12, -0.03, 0.004)])
+def test_fit_holding_recovers(c_si, h_lo, h_w):
+    t, current, i18, _ = holding_record(c_si, h_lo, h_w)
+    got = ex.fit_holding(t, current, i18, 0.4e-6, 0.12)
+    assert got["c_si"] == pytest.approx(c_si, rel=0.03)
+    assert got["h_lo"] == pytest.approx(h_lo, rel=0.05)
+    assert got["h_w"] == pytest.approx(h_w, rel=0.1)
+
+
+@pytest.mark.parametrize("case, match", [
+    ("never on", "does not turn on"),
+    ("no reference", "must be positive"),
+    ("nan", "NaN"),
+])
+def test_fit_holding_refuses(case, match):
+    t, current, i18, _ = holding_record()
+    args = {
+        "never on": (t, 0.01 * current, i18, 0.4e-6, 0.12),
+        "no reference": (t, current, i18, 0.0, 0.12),
+        "nan": (t, with_nan(current, 500), i18, 0.4e-6, 0.12),
+    }[case]
+    with pytest.raises(ex.ExtractError, match=match):
+        ex.fit_holding(*args)
+
+
+def both_record(k_ki, stop=3e-6, points=1501):
+    p = {"kf": 550.0, "if_ref": 0.23e-6, "q_sx": 30e-15, "w_sx": 0.02, "ih_ref": 0.42e-6, "c_si": 130e-12,
+         "h_lo": -0.07, "h_hi": 0.14, "h_w": 0.012}
+    t, i18 = cut_off(stop, points, edge=0.2e-6)
+    u = ex.sx_state(t, i18, p["if_ref"], p["q_sx"], p["w_sx"])
+    i_dx = p["if_ref"] * ex.softplus((u - 1) / p["w_sx"])
+    h = ex.hs_state(t, i18, p["ih_ref"], p["c_si"], p["h_lo"], p["h_hi"], k_ki * i_dx)
+    return t, p["kf"] * i_dx + ex.holding_current(h, p["h_w"]), i18, p
+
+
+def test_hs_state_charges_faster_with_the_transfer():
+    t, i18 = cut_off(3e-6, 1501, edge=0.2e-6)
+    slow = ex.hs_state(t, i18, 0.42e-6, 130e-12, -0.07, 0.14)
+    fast = ex.hs_state(t, i18, 0.42e-6, 130e-12, -0.07, 0.14, np.where(t > 0.3e-6, 20e-6, 0.0))
+    assert fast[0] == pytest.approx(slow[0])
+    assert fast[-1] > 0.13 > slow[-1]
+
+
+@pytest.mark.parametrize("k_ki", [300.0, 900.0])
+def test_fit_transfer_recovers(k_ki):
+    t, current, i18, p = both_record(k_ki)
+    assert ex.fit_transfer(t, current, i18, p)["k_ki"] == pytest.approx(k_ki, rel=0.03)
+
+
+def test_fit_transfer_refuses_a_holding_sink_that_stays_off():
+    t, current, i18, p = both_record(0.0)
+    with pytest.raises(ex.ExtractError, match="does not follow"):
+        ex.fit_transfer(t, current, i18, p)

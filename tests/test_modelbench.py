@@ -11,6 +11,7 @@ X50 G1 ncm cap_cmim l=60u w=60u
 X71 ncm VOUT VSS rppd l=9u w=2u b=0
 X77 VOUTC vcb cap_cmim l=45u w=45u
 X107 G1 vm cap_cmim l=8u w=8u
+X8 G1 vcb cap_cmim l=11u w=11u
 C0 G1 VSS 1f
 .ends ldo_core
 .subckt ldo_cout VOUT VSS
@@ -22,6 +23,7 @@ SCHEMATIC = """.subckt ldo_core VDD VSS VREFF VFB VOUT VOUTC G1 ENH BGOOD VBP VB
 XEA   VDD VSS VREFF VFB V1 VM VCB VBP VBN VBNC ldo_ea
 XCC   VOUTC VCB cap_cmim w=45u l=45u
 XCQ   G1 VM cap_cmim w=8u l=8u
+XCN   G1 VCB cap_cmim w=11u l=11u
 XCM   G1 NCM cap_cmim w=60u l=60u
 XRM   NCM VOUT VSS rppd w=2u l=9u b=0   ; 4.5 squares
 .ends ldo_core
@@ -34,16 +36,16 @@ XRM   NCM VOUT VSS rppd w=2u l=9u b=0   ; 4.5 squares
 def test_core_passives_by_their_nets(text):
     found = mb.core_passives(text)
     assert found["cc"] == "cap_cmim l=45u w=45u" or found["cc"] == "cap_cmim w=45u l=45u"
-    assert "60u" in found["cm"] and "8u" in found["cq"]
+    assert "60u" in found["cm"] and "8u" in found["cq"] and "11u" in found["cn"]
     assert found["rm"].startswith("rppd") and "l=9u" in found["rm"] and "b=0" in found["rm"]
 
 
 def test_core_passives_ignore_other_cells():
     # the output capacitor array joins VOUT and VSS and is not a core part
-    assert set(mb.core_passives(EXTRACTED)) == {"cc", "cq", "cm", "rm"}
+    assert set(mb.core_passives(EXTRACTED)) == {"cc", "cq", "cn", "cm", "rm"}
 
 
-@pytest.mark.parametrize("drop", ["X50", "X71", "X77", "X107"])
+@pytest.mark.parametrize("drop", ["X50", "X71", "X77", "X107", "X8"])
 def test_core_passives_missing_part(drop):
     text = "\n".join(line for line in EXTRACTED.splitlines() if not line.startswith(drop + " "))
     with pytest.raises(mb.BenchError, match="holds 0 devices"):
@@ -59,6 +61,66 @@ def test_core_passives_repeated_part():
 def test_core_passives_no_core():
     with pytest.raises(mb.BenchError):
         mb.core_passives(EXTRACTED.replace("ldo_core", "ldo_other"))
+
+
+# SINK NODES
+
+def test_sink_nodes_extracted():
+    text = EXTRACTED.replace("C0 G1 VSS 1f", "X9 xsink_si VSS cap_cmim l=45u w=45u\n"
+                             "X10 xsink_sp xsink_sx VSS VSS sg13_hv_nmos w=5u l=0.5u\n"
+                             "X11 xsink_eq xsink_eqb VDD VDD sg13_hv_pmos w=0.5u l=0.45u")
+    assert mb.sink_nodes(text) == {"si": "xdut.xcore.xsink_si", "sx": "xdut.xcore.xsink_sx",
+                                   "eq": "xdut.xcore.xsink_eq", "eqb": "xdut.xcore.xsink_eqb"}
+
+
+def test_sink_nodes_schematic():
+    text = SCHEMATIC.replace("XCC ", "XSINK VDD VSS VOUT N18 VFB VREFF ENH BGOOD VBP ldo_sink\nXCC ")
+    assert mb.sink_nodes(text) == {"si": "xdut.xcore.xsink.si", "sx": "xdut.xcore.xsink.sx",
+                                   "eq": "xdut.xcore.xsink.eq", "eqb": "xdut.xcore.xsink.eqb"}
+
+
+def test_sink_nodes_refuses_a_core_without_the_sink():
+    with pytest.raises(mb.BenchError, match="neither"):
+        mb.sink_nodes(EXTRACTED)
+
+
+# STEP0 STIMULUS
+
+STEP0 = """step0: title
+* a comment
+.include ip/ldo.spice
+VDD  VDD 0 {vdd}
+VEN  ENS 0 PWL(0 0 0.2u 0
++ 0.21u {ven})
+Xdut VDD 0 VREF EN VOUT ldo
++ extra
+.param offstate=1
+ISET  0 NSET PWL(0 0 20u 0 21u 20m 30u 20m 31u 0)
+XSINK NSK NG bench_sink
+.control
+let vdd = v(vdd)
+.endc
+.end
+"""
+
+
+def test_step0_stimulus_keeps_the_sources_and_sink(monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "step0.sp").write_text(STEP0)
+    monkeypatch.setattr(mb, "ROOT", tmp_path)
+    lines = mb.step0_stimulus(tmp_path).read_text().splitlines()[1:]
+    assert lines == ["VDD  VDD 0 {vdd}", "VEN  ENS 0 PWL(0 0 0.2u 0", "+ 0.21u {ven})",
+                     "ISET  0 NSET PWL(0 0 20u 0 21u 20m 30u 20m 31u 0)", "XSINK NSK NG bench_sink"]
+
+
+@pytest.mark.parametrize("drop", ["VDD", "ISET", "XSINK"])
+def test_step0_stimulus_refuses_a_missing_part(monkeypatch, tmp_path, drop):
+    (tmp_path / "benches").mkdir()
+    text = "\n".join(line for line in STEP0.splitlines() if not line.startswith(drop + " "))
+    (tmp_path / "benches" / "step0.sp").write_text(text)
+    monkeypatch.setattr(mb, "ROOT", tmp_path)
+    with pytest.raises(mb.BenchError, match=f"holds no {drop}"):
+        mb.step0_stimulus(tmp_path)
 
 
 # RUN ENVIRONMENT
