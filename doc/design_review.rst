@@ -209,6 +209,117 @@ ss_hot / ff_hot.
      - none
      - Done with this run.
 
+Drawn core and light-load recovery
+----------------------------------
+
+Two later reviews read the drawn core with its model (P1-P5) and the plan
+for the light-load recovery (its cases are numbered R1-R7 in that review;
+they are listed here as LR1-LR6 to keep them apart from R1-R5 above). P2
+and P4 concern the benches and are not yet run. Unless a row names another
+run, its figures come from ``signoff sim signoff/ldo.toml BENCH --corner
+CORNER`` on 2026-12-25, one bench at one corner, with the core as drawn
+today (extracted, capacitance only). Figures are given as tt / ss_cold /
+ss_hot / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 16 18
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - P1
+     - serious
+     - Light-load recovery had no margin: the locked step settled in
+       1.478 us at ss_cold, the step from and to 0 A in 2.63 us.
+     - Cn from G1 into VCB (failures item 36) and the class-AB sink
+       ldo_sink on VOUT (items 37 and 40). The G1 boost was drawn, then
+       removed (item 39).
+     - step and step0 benches; rows settling, undershoot_0a,
+       overshoot_0a, settling_0a
+     - Met. step settles in 1.260 / 1.080 / 1.304 / 1.294 us (budget
+       1.35 us). step0: undershoot 140.5 / 188.9 / 149.0 / 165.4 mV,
+       overshoot 91.6 / 68.5 / 136.0 / 85.0 mV, settling 1.272 / 1.436 /
+       1.358 / 1.441 us. The 180 mV undershoot budget is missed at
+       ss_cold.
+   * - P3
+     - moderate
+     - The model's overshoot was three to four times the transistors'.
+     - Project rows model_overshoot and model_undershoot_0a.
+     - model bench; rows model_overshoot, model_undershoot_0a
+     - MODEL_P3
+   * - P5
+     - minor
+     - Two ``make layout`` at once collided in /tmp.
+     - The layout target gives KLayout TMPDIR=build/tmp of its own tree.
+     - two clones, ``make layout`` in both at once, six times
+     - Met. Every run exited 0, and the GDS were identical
+       (doc/ldo_core_layout.md).
+   * - LR1
+     - serious
+     - A 1.5 MHz crossover does not fit the quiescent limit.
+     - No crossover target. The quiescent current is budgeted as a sum
+       (57 uA at tt), a line in the README for each block.
+     - iq bench at tt, schematic and extracted core
+     - Met. 54.25 uA on the schematic and on the extracted core, of which
+       the sink's references take 0.32 uA.
+   * - LR2
+     - serious
+     - The falling edge settled on the error VOUT still held when G1
+       returned to VDD (66.7 mV at ss_cold on step0).
+     - Cn (failures item 36), after a run that removed each coupling in
+       turn. The error that MP2's late turn-off leaves on step0 is not
+       removed.
+     - step and step0, g1_return_error_mv; rows g1_return_error and
+       g1_return_error_0a
+     - Open, listed. step: 17.4 / 0.6 / 25.0 / 54.2 mV. step0: 56.0 /
+       52.5 / 60.6 / 74.8 mV (limit 12 mV).
+   * - LR3
+     - serious
+     - The G1 boost was unbudgeted on both edges.
+     - The boost, limited to MP1's dead zone with an onset near
+       0.5 V/us, was built and drawn, then removed: it cut the dead zone
+       by 10 ns, raised step0's overshoot by 68 mV and took G1 to 0 V in a
+       supply dip (failures item 39).
+     - rebound bench; row rebound; dip bench
+     - Met without the boost. Rebound 91.5 / 112.9 / 135.9 / 30.9 mV
+       (limit 170 mV). Dip peak at tt 1.2031 V.
+   * - LR4
+     - serious
+     - The binding model row would fail once the recovery lands.
+     - The model gains Cn and the two sinks, from block simulations.
+     - model bench at every corner
+     - MODEL_LR4
+   * - LR5
+     - serious
+     - The sink's loop changes across the sourcing range.
+     - The sink is split into a holding integrator with a degenerated
+       output and a class-B fast path, and XMKI hands a sourced load from
+       the fast path to the holding sink within about 2 us (failures
+       items 37 and 41).
+     - loop bench at sourcing loads of 0, 2, 11, 20 and 50 uA; row
+       sink_margin; source bench, row sourcing_load
+     - Open, listed. At 11 / 20 / 50 uA sourced: 47.6 / 46.2 / 44.4 deg
+       (tt), 45.2 / 44.3 / 42.5 (ss_cold), 51.8 / 50.8 / 49.4 (ss_hot);
+       at ff_hot 73.7 deg at 11 uA, and no operating point with the
+       sink enabled at 20 and 50 uA. 0 and 2 uA: 52.5 deg or more. The
+       source bench holds 1.2019-1.2119 V at 0, 20 and 50 uA, and its
+       2 MHz ringing after each source edge ends within 2-4 us.
+   * - LR6
+     - moderate
+     - The sink would empty the output after every BGOOD event.
+     - The sink is enabled by a latch that is set once VFB is within
+       about 20 mV above VREFF and cleared while ENH or BGOOD is low.
+     - dip and brownout benches, vout_min_0a_v
+     - Met at tt (dip bench only). At 0 A the sink stays off until the
+       soft start has caught up, so VOUT falls only by the divider's
+       current: lowest 0.696 V after the 0.7 V dip (VOUT follows VDD
+       down), 0.823 V after the 1.1 V dip, then back through the soft
+       start with a peak of 1.2031 V.
+
 Where the circuit departs from the plan's budgets
 -------------------------------------------------
 

@@ -11,11 +11,13 @@ device M19 turns MP1 off at light load, where the auxiliary pass device MP2
 carries the current, so the loop runs as two stages at light load and three
 at heavy load. Compensation is Cc into the error amplifier's cascode, Cq
 across the feedforward path and a series Cm-Rm from the pass gate to the
-output.
+output. A class-AB sink on VOUT (ldo_sink) removes the charge that a
+falling load edge leaves at light load, and holds a load that sources up to
+50 uA into the output.
 
 Every block is a hand-written ngspice subcircuit in ip/, all MOS sg13_hv,
 resistors and capacitors the kit's. The core (error amplifier, push-pull
-stage, MP2 and the compensation) is drawn (layout/ldo_core.py), and every
+stage, MP2, the compensation and the sink) is drawn (layout/ldo_core.py), and every
 row is simulated with its extracted layout; the other cells are
 schematics. A Verilog-A model (model/ldo.va) takes its parameters from
 block simulations of the transistors at each corner. doc/datasheet.md is
@@ -131,10 +133,36 @@ doc/datasheet.md:
 ![Supply rejection](doc/img/psrr_tt.png)
 ![Start-up](doc/img/startup_tt.png)
 
-The drawn core, 233.6 x 111.7 um (`make layout`, notes in
+The drawn core, 238.4 x 172.0 um (`make layout`, notes in
 doc/ldo_core_layout.md):
 
 ![ldo_core layout](doc/img/ldo_core.png)
+
+## Quiescent current
+
+Supply current at no load, tt (1.8 V, 27 C), on the schematic:
+`signoff sim signoff/ldo.toml iq --corner tt --schematic` gives 54.25 uA
+(the locked limit is 60 uA, the design budget 57 uA). The split comes
+from a copy of that run with every PMOS whose source is VDD recorded, and
+the remainder is what no such device carries. The extracted core gives
+54.25 uA too.
+
+| Block | Current (uA) |
+|---|---|
+| Error amplifier: top mirrors M16, M17 | 27.0 |
+| Error amplifier: M22 (cascode bias VBS) | 3.79 |
+| Error amplifier: tails M9, M9B | 2.92 |
+| Push-pull stage: M18 (1/10 replica of MP2), M19 | 2.31 |
+| MP2 at no load (the divider's current) | 10.93 |
+| Bias (ldo_bias) | 2.94 |
+| Soft start and its clamps (ldo_ss) | 2.50 |
+| Light-load sink references XMRF, XMRS (ldo_sink) | 0.32 |
+| Remainder: resistor strings from VDD (the supply monitor, the bias start-up) | 1.54 |
+| Total | 54.25 |
+
+The sink adds 0.32 uA to the 53.93 uA of the core before it. The ground current rises with load
+because M18 copies a tenth of MP2's current and M20 sinks it (see the
+datasheet).
 
 ## Set-up
 
@@ -162,10 +190,11 @@ not built yet; CI prints it.
 
 ## Layout of the repository
 
-- ip/: the cells, one block a file (ldo_bias, ldo_ss, ldo_core with ldo_ea
-  and ldo_pushpull, ldo_pass, ldo_div, ldo_cout) and the top level ldo.
+- ip/: the cells, one block a file (ldo_bias, ldo_ss, ldo_core with ldo_ea,
+  ldo_pushpull and ldo_sink, ldo_pass, ldo_div, ldo_cout) and the top level ldo.
 - benches/: plain ngspice decks, one a bench (main, dc, loop, step, step0,
-  psrr, startup, enable, brownout, dip, iq, bias_start, and core for the
+  rebound, source, psrr, startup, enable, brownout, dip, iq, bias_start,
+  and core for the
   core alone). common.inc holds the transistor sink and the off-state
   nodesets, and step_load.inc the load step's stimulus, which the model
   bench shares. dip.sp is typed out by dip_deck.py.
@@ -183,7 +212,7 @@ not built yet; CI prints it.
   list. tests/faults/ holds the planted faults.
 - layout/: ldo_core.py draws the core (`make layout`).
 - sweeps/: runs outside CI and their records: crossings.txt (`make
-  crossings`), model_map.txt (`make model-map`) and model_burst.txt (`make
+  crossings`), crossings_step.txt (`make crossings-step`), model_map.txt (`make model-map`) and model_burst.txt (`make
   model-burst`).
 - doc/: datasheet.md, design_review.rst (the review's cases, each with its run and
   result), failures.md (each design failure, its cause and fix),

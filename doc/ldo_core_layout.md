@@ -145,7 +145,8 @@ FileNotFoundError and no SG13_dev library). `make layout` gives KLayout
 TMPDIR=build/tmp of the tree it builds. Two clones of the repository with
 this change, `make layout` in both at once six times: every run exited 0
 and the two GDS were identical each time, and identical to the one built
-here.
+here. With the core as drawn now (sink only), two fresh clones ran `make
+layout` at once three times: every run exited 0 and all GDS were identical.
 
 ## Not covered
 
