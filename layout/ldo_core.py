@@ -260,12 +260,12 @@ RD = dict(w=1, l=3.7, plus="VSS", minus="NSD")   # XSINK.XRD, one rhigh
 # PMOS tracks' Metal4, which only crosses spines to the right of its own.
 # The recovery blocks' nets that need a lane of their own come after VCB,
 # left of V1, so that of V1's wires only its one NMOS track is longer.
-SPINES = ["VSS", "VOUTC", "VBN", "VCB", "SX", "SP", "CO", "CB",
+SPINES = ["VSS", "VOUTC", "VBN", "VCB", "NSD", "SX", "SP", "CO", "CB",
           "G1", "VM", "VOUT", "VBNC", "N18", "VBS",
           "FA", "V1", "VFB", "VREFF", "NT", "VBP", "ENH", "BGOOD", "VDD"]
 # The other recovery nets run only in the band above, on the lane of a net
 # that ends below them (checked where the spines are drawn).
-ABOVE = {"SI": "VOUTC", "NSD": "VBS", "SN": "VCB", "CS": "NT",
+ABOVE = {"SI": "VOUTC", "SN": "VCB", "CS": "NT",
          "COB": "VFB", "ES": "VREFF", "EQB": "VBNC", "EQ": "VOUT"}
 LANE_GAP = 1.0       # spine end to spine end in one lane
 
