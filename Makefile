@@ -62,11 +62,12 @@ crossings-step: deps layout model
 
 plots: deps layout model
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	for b in step psrr startup; do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+	for b in psrr startup; do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
 	signoff sim $(CONFIG) loop --corner tt --at iload=0,1e-3,2e-2
-# step0 misses its settling row at tt, iq its 60 uA above 27 C, where the row
-# does not apply, and the model its second break, so each exits 1. plots.py
-# stops if a run printed no figure.
+# step and step0 miss their G1-return rows at tt, iq its 60 uA above 27 C,
+# where the row does not apply, and the model its listed rows, so each exits
+# 1. plots.py stops if a run printed no figure.
+	-signoff sim $(CONFIG) step --corner tt
 	-signoff sim $(CONFIG) step0 --corner tt
 	-signoff sim $(CONFIG) iq --corner tt --at temp=-40,0,27,70,105
 	-signoff sim $(CONFIG) model --corner tt

@@ -250,7 +250,9 @@ ss_hot / ff_hot.
      - The model's overshoot was three to four times the transistors'.
      - Project rows model_overshoot and model_undershoot_0a.
      - model bench; rows model_overshoot, model_undershoot_0a
-     - MODEL_P3
+     - Open, listed. Overshoot difference 178.1 / 213.6 / 136.2 / 7.3 mV
+       (model bench, ``signoff sim signoff/ldo.toml model``); three
+       attempts in failures item 42.
    * - P5
      - minor
      - Two ``make layout`` at once collided in /tmp.
@@ -292,7 +294,8 @@ ss_hot / ff_hot.
      - The binding model row would fail once the recovery lands.
      - The model gains Cn and the two sinks, from block simulations.
      - model bench at every corner
-     - MODEL_LR4
+     - The locked row holds: 3.4 / 4.8 / 14.3 / 7.6 mV. model_undershoot_0a
+       is open, listed: 25.3 / 1.0 / 56.8 / 13.2 mV (failures item 42).
    * - LR5
      - serious
      - The sink's loop changes across the sourcing range.

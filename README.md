@@ -61,69 +61,76 @@ starts the loop from 0 V of reference.
 
 ## Results
 
-Three runs on 2026-12-24, all with the circuit of commit b87f1b2, at the four
-locked corners: tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C), ss_hot (1.6 V,
-105 C) and ff_hot (2.0 V, 105 C).
-
-- Extracted core: `signoff run signoff/ldo.toml`, the whole configuration
-  (SIGNOFF OPEN, all that failed is in signoff/pending). ldo_core is its
-  extracted layout (capacitance only), every other cell its schematic.
-- Schematic: `signoff sim signoff/ldo.toml BENCHES --schematic --samples 0`,
-  every cell its schematic, no mismatch samples. The loop and psrr benches
-  did not run there, because their nodesets name the extracted core's nets.
-- Model: `signoff sim signoff/ldo.toml model`, the model bench at the four
-  corners with the extracted core. Its rows are marked "model" below.
+One `signoff run signoff/ldo.toml` on 2026-12-25 (run by `bash .ci/run` on
+a clean clone at commit 301d011) at the four locked corners: tt (1.8 V,
+27 C), ss_cold (1.6 V, -40 C), ss_hot (1.6 V, 105 C) and ff_hot (2.0 V,
+105 C). ldo_core is its extracted layout (capacitance only), every other
+cell its schematic; rows marked "model" judge the Verilog-A model against
+it. Verdict SIGNOFF OPEN for the spec rows: all that failed is in
+signoff/pending. The schematic-only run of earlier results was not
+repeated for this circuit. Since that run, NSD took a lane of its own in
+the layout (1104 fF of wiring against 1098 fF); the figures below are
+from the run before.
 
 Worst figures are over the four corners (and loads, supplies or samples
 where the row has them).
 
-| Row | Limit | Schematic, worst | Extracted core, tt | Extracted core, worst | Status |
-|---|---|---|---|---|---|
-| regulates: VOUT at 10 mA | 1.164-1.236 V | 1.2000-1.2003 V | 1.2002 V | 1.2000-1.2003 V | met |
-| vout_accuracy: 0-20 mA, 1.6 and 2.0 V | <= 3% | 0.74% (ss_cold) | 0.41% | 0.60% (ss_cold) | met |
-| vout_accuracy_mismatch: 30 samples, -40 and 105 C | <= 3% | not run | | 1.51% (tt, -40 C) | met |
-| phase_margin: lower of two breaks, 9 loads 0-20 mA | >= 45 deg | not run | 58.7 deg | 56.1 deg (ss_cold, 0 A) | met |
-| undershoot: 0.1-20-0.1 mA, 1 us edges | <= 200 mV | 176.5 mV (ss_cold) | 122.8 mV | 157.6 mV (ss_cold) | met |
-| overshoot | <= 200 mV | 107.9 mV (ss_hot) | 53.5 mV | 92.3 mV (ss_hot) | met |
-| settling: 1% after either edge | <= 1.5 us | 1.470 us (ss_cold) | 1.384 us | 1.478 us (ss_cold) | met |
-| psrr_10k: 20 mA | >= 40 dB | not run | 76.8 dB | 51.7 dB (ss_hot) | met |
-| startup_settle: 10 us supply ramp | <= 20 us | 18.47 us (ss_cold) | 14.12 us | 18.47 us (ss_cold) | met |
-| startup_peak | <= 1.32 V | 1.2072 V (ff_hot) | 1.2031 V | 1.2072 V (ff_hot) | met |
-| iq: no load, tt only | <= 60 uA | 53.93 uA | 53.93 uA | | met |
-| bias_start: reference branch | >= 0.5 uA | 0.67 uA (ss_cold) | 0.93 uA | 0.67 uA (ss_cold) | met |
-| model_undershoot: model against transistors, 0.1-20-0.1 mA step | <= 20 mV | | 0.8 mV (model) | 16.2 mV (model, ss_cold) | met |
-| load_reg (stretch) | <= 0.2 mV/mA | 0.319 (ff_hot) | 0.139 | 0.322 (ff_hot) | missed, listed |
-| psrr_1m (stretch) | >= 20 dB | not run | 18.5 dB | 14.4 dB (ss_hot) | missed, listed |
-| enable_peak (project): EN at 0 and 20 mA, EN toggled | <= 1.32 V | 1.2072 V (ff_hot) | 1.2032 V | 1.2074 V (ff_hot) | met |
-| brownout_peak (project): 1.6-1.2-1.6 V at 0 and 20 mA | <= 1.32 V | 1.2073 V (ff_hot) | 1.2031 V | 1.2073 V (ff_hot) | met |
-| dip_peak (project): 1.6 V to 0.7/0.9/1.1 V, 100 ns edges | <= 1.32 V | 1.2073 V (ff_hot) | 1.2031 V | 1.2073 V (ff_hot) | met |
-| bgood_lag (project): BGOOD's fall after ENH's | <= 100 ns | 68.8 ns (ss_hot) | 38.2 ns | 68.8 ns (ss_hot) | met |
-| vref_off (project): VREF pin's current, EN low | <= 0.05 uA | 9.3e-5 uA (ss_cold) | 6e-8 uA | 9.3e-5 uA (ss_cold) | met |
-| cc_loop_margin (project): break in the Cc/divider wire | >= 45 deg | not run | 58.7 deg | 56.1 deg (ss_cold, 0 A) | met |
-| mode_change_margin (project): 0.4, 0.6, 0.8 mA | >= 45 deg | not run | 60.0 deg | 59.6 deg (ss_cold, 0.8 mA) | met |
-| undershoot_0a (project): 0-20-0 mA | <= 200 mV | 247.6 mV (ss_cold) | 150.3 mV | 211.2 mV (ss_cold) | missed, listed |
-| overshoot_0a (project) | <= 200 mV | 114.4 mV (ff_hot) | 79.6 mV | 106.4 mV (ff_hot) | met |
-| settling_0a (project) | <= 1.5 us | 2.812 us (ss_cold) | 1.740 us | 2.632 us (ss_cold) | missed, listed |
-| model_op (project): V1 and G1 at 0.1 mA, model against transistors | <= 20 mV | | 0.3 mV (model) | 2.3 mV (model, ss_hot) | met |
-| model_pm (project): model, VFB break, 9 loads | >= 45 deg | | 64.8 deg (model) | 61.0 deg (model, ss_cold) | met |
-| model_cc_loop_margin (project): model, Cc/divider break, 9 loads | >= 45 deg | | 33.6 deg (model) | 33.6 deg (model, tt) | missed, listed |
+| Row | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| regulates: VOUT at 10 mA | 1.164-1.236 V | 1.2001 V | 1.2000-1.2003 V | met |
+| vout_accuracy: 0-20 mA, 1.6 and 2.0 V | <= 3% | 0.40% | 0.59% (ss_cold, 2.0 V) | met |
+| vout_accuracy_mismatch: 30 samples, -40 and 105 C | <= 3% | | 1.68% (tt, -40 C) | met |
+| phase_margin: lower of two breaks, 9 loads 0-20 mA | >= 45 deg | 57.9 deg | 55.8 deg (ss_cold, 0 A) | met |
+| undershoot: 0.1-20-0.1 mA, 1 us edges | <= 200 mV | 111.0 mV | 135.5 mV (ff_hot) | met |
+| overshoot | <= 200 mV | 85.6 mV | 130.5 mV (ss_hot) | met |
+| settling: 1% after either edge | <= 1.5 us | 1.260 us | 1.304 us (ss_hot) | met |
+| psrr_10k: 20 mA | >= 40 dB | 73.1 dB | 51.0 dB (ss_hot) | met |
+| startup_settle: 10 us supply ramp | <= 20 us | 14.13 us | 18.43 us (ss_cold) | met |
+| startup_peak | <= 1.32 V | 1.2030 V | 1.2072 V (ff_hot) | met |
+| iq: no load, tt only | <= 60 uA | 54.25 uA | | met |
+| bias_start: reference branch | >= 0.5 uA | 0.93 uA | 0.67 uA (ss_cold) | met |
+| model_undershoot: model against transistors | <= 20 mV | 3.4 mV | 14.3 mV (ss_hot) | met |
+| load_reg (stretch) | <= 0.2 mV/mA | 0.138 | 0.322 (ff_hot) | missed, listed |
+| psrr_1m (stretch) | >= 20 dB | 18.0 dB | 14.2 dB (ss_hot) | missed, listed |
+| enable_peak (project) | <= 1.32 V | 1.2035 V | 1.2078 V (ff_hot) | met |
+| brownout_peak (project) | <= 1.32 V | 1.2058 V | 1.2075 V (ff_hot) | met |
+| dip_peak (project) | <= 1.32 V | 1.2031 V | 1.2072 V (ff_hot) | met |
+| bgood_lag (project) | <= 100 ns | 38.2 ns | 68.8 ns (ss_hot) | met |
+| vref_off (project) | <= 0.05 uA | 6e-8 uA | 9.3e-5 uA (ss_cold) | met |
+| cc_loop_margin (project) | >= 45 deg | 57.9 deg | 55.8 deg (ss_cold, 0 A) | met |
+| mode_change_margin (project) | >= 45 deg | 58.8 deg | 58.2 deg (ss_hot, 0.8 mA) | met |
+| undershoot_0a (project): 0-20-0 mA | <= 200 mV | 140.5 mV | 188.9 mV (ss_cold) | met |
+| overshoot_0a (project) | <= 200 mV | 91.7 mV | 135.8 mV (ss_hot) | met |
+| settling_0a (project) | <= 1.5 us | 1.274 us | 1.436 us (ss_cold) | met |
+| rebound (project): steps to 20 mA from 0, 0.1, 1, 5 mA | <= 170 mV | 91.7 mV | 136.0 mV (ss_hot) | met |
+| sourcing_load (project): 0, 20, 50 uA sourced | 1.164-1.236 V | 1.2030-1.2036 V | 1.2019-1.2119 V | met |
+| g1_return_error (project): step, VOUT when G1 is back | <= 12 mV | 17.4 mV | 54.2 mV (ff_hot) | missed, listed |
+| g1_return_error_0a (project): step0 | <= 12 mV | 56.0 mV | 74.8 mV (ff_hot) | missed, listed |
+| sink_margin (project): 0-50 uA sourced | >= 45 deg | 44.4 deg | not measured at ff_hot, 20 and 50 uA | missed, listed |
+| model_op (project) | <= 20 mV | 0.2 mV (model) | 1.9 mV (model, ss_hot) | met |
+| model_pm (project) | >= 45 deg | 64.8 deg (model) | 61.2 deg (model, ss_cold) | met |
+| model_cc_loop_margin (project) | >= 45 deg | 31.8 deg (model) | 31.8 deg (model, tt) | missed, listed |
+| model_overshoot (project) | <= 20 mV | 178.1 mV (model) | 213.6 mV (model, ss_cold) | missed, listed |
+| model_undershoot_0a (project) | <= 20 mV | 25.3 mV (model) | 56.8 mV (model, ss_hot) | missed, listed |
 
-A step from exactly 0 A is the one open design item. Four mends and a
-class-AB boost cell were tried and dropped (doc/failures.md, items 30 and
-32), and the rows stand in signoff/pending with these figures. The model
-agrees with the transistors on the undershoot but not on the overshoot or
-at the second break (doc/failures.md, items 34 and 35); that row is
-listed too. signoff/ldo_core.toml judges the core
-alone (DRC with the kit's deck, LVS, extraction, and VOUT at 10 mA with the
-extracted core and its next stage, 1.2002-1.2005 V): SIGNOFF PASS on
-2026-12-24 at commit b87f1b2.
+sink_margin's tt figure (44.4 deg at 50 uA sourced) and its other points
+come from `signoff sim signoff/ldo.toml loop --at
+iload=0,-2e-6,-11e-6,-20e-6,-50e-6` at each corner on the same day: in
+the whole run the two ff_hot points ended with the sink's enable latch
+clear, so signoff prints the row as not measured.
 
-The figures of the design review's cases (crossover, MP2's floor current,
-G1's range and ripple, MP1's dead zone) are in doc/design_review.rst,
-from the same extracted run. The crossings of the ranges outside the
-locked corners are recorded in sweeps/crossings.txt (`make crossings`,
-extracted core, commit 2b0d967). There every figure lies within the locked
-limits except the settling after a step from 0 A (1.64-2.61 us).
+The light-load recovery (Cn and the sink ldo_sink, doc/datasheet.md)
+brought the step from and to 0 A within its rows at every corner and the
+locked step's settling to 1.304 us at worst. What stays open is in
+signoff/pending and in doc/datasheet.md. signoff/ldo_core.toml judges the
+core alone (DRC with the kit's deck, LVS, extraction, and VOUT at 10 mA
+with the extracted core and its next stage): SIGNOFF PASS.
+
+The figures of the design review's cases are in doc/design_review.rst.
+The crossings of the ranges outside the locked corners are recorded in
+sweeps/crossings.txt (`make crossings`, extracted core, commit 2b0d967)
+and, for the step and step0 benches on the present core, in
+sweeps/crossings_step.txt (`make crossings-step`).
 
 Datasheet curves at tt (extracted core, `make plots`), with the rest in
 doc/datasheet.md:
@@ -133,7 +140,7 @@ doc/datasheet.md:
 ![Supply rejection](doc/img/psrr_tt.png)
 ![Start-up](doc/img/startup_tt.png)
 
-The drawn core, 238.4 x 172.0 um (`make layout`, notes in
+The drawn core, 239.6 x 172.0 um (`make layout`, notes in
 doc/ldo_core_layout.md):
 
 ![ldo_core layout](doc/img/ldo_core.png)

@@ -14,15 +14,15 @@ series Cm-Rm from MP1's gate to the output compensate both states.
 
 Every figure below names its run and its source.
 
-- **Extracted core.** `signoff run signoff/ldo.toml` on 2026-12-24, circuit
-  of commit b87f1b2. ldo_core (amplifier, push-pull stage, MP2 and the
-  compensation) is its layout extracted by Magic, capacitance only. Every
-  other cell is its schematic with estimated wire loads. Corners are tt
-  (1.8 V, 27 C), ss_cold (1.6 V, -40 C), ss_hot (1.6 V, 105 C) and
-  ff_hot (2.0 V, 105 C). Mismatch uses 30 fixed-seed samples at tt, at -40
-  and 105 C.
-- **Model.** `signoff sim signoff/ldo.toml model` at the four corners on
-  2026-12-24, the model bench with the same circuit. The Verilog-A model's
+- **Extracted core.** `signoff run signoff/ldo.toml` on 2026-12-25 (run by
+  `bash .ci/run` on a clean clone at commit 301d011). ldo_core (amplifier,
+  push-pull stage, MP2, the compensation and the sink) is its layout
+  extracted by Magic, capacitance only. Every other cell is its schematic
+  with estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (1.6 V,
+  -40 C), ss_hot (1.6 V, 105 C) and ff_hot (2.0 V, 105 C). Mismatch uses
+  30 fixed-seed samples at tt, at -40 and 105 C. The layout has changed
+  since only in the lane of one net (NSD).
+- **Model.** The model bench within the same run. The Verilog-A model's
   parameters come from block simulations of the extracted core at each
   corner.
 - **Iq over temperature.** `signoff sim signoff/ldo.toml iq --corner tt
@@ -57,37 +57,50 @@ specification's, and signoff holds each row to it.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Output voltage | 10 mA | 1.2000 | 1.2002 | 1.2003 | 1.164-1.236 | V | extracted core |
-| Output error | 0-20 mA, 1.6 and 2.0 V, before trim | 0.28 | 0.41 | 0.60 | <= 3 | % | extracted core |
-| Output error with mismatch | 30 samples, -40 and 105 C, tt | 0.16 | | 1.51 | <= 3 | % | extracted core |
-| Load regulation | 0 to 20 mA | 0.092 | 0.139 | 0.322 | <= 0.2 (stretch, missed) | mV/mA | extracted core |
-| Phase margin | lower of two breaks, 9 loads 0-20 mA | 56.1 | 58.7 | | >= 45 | deg | extracted core |
-| Phase margin at the Cc/divider break | 9 loads 0-20 mA | 56.1 | 58.7 | | >= 45 | deg | extracted core |
-| Phase margin near the mode change | 0.4, 0.6, 0.8 mA | 59.6 | 60.0 | | >= 45 | deg | extracted core |
-| Undershoot | 0.1-20-0.1 mA, 1 us edges | 122.8 | 122.8 | 157.6 | <= 200 | mV | extracted core |
-| Overshoot | same step | 53.5 | 53.5 | 92.3 | <= 200 | mV | extracted core |
-| Settling to 1% | either edge of the same step | 0.32 | 1.38 | 1.48 | <= 1.5 | us | extracted core |
-| Undershoot from 0 A | 0-20-0 mA, 1 us edges | 150.3 | 150.3 | 211.2 | <= 200 (missed) | mV | extracted core |
-| Overshoot from 0 A | same step | 68.4 | 79.6 | 106.4 | <= 200 | mV | extracted core |
-| Settling from 0 A | either edge | 0.39 | 1.74 | 2.63 | <= 1.5 (missed) | us | extracted core |
-| PSRR | 10 kHz, 20 mA | 51.7 | 76.8 | 78.0 | >= 40 | dB | extracted core |
-| PSRR | 1 MHz, 20 mA | 14.4 | 18.5 | 20.3 | >= 20 (stretch, missed) | dB | extracted core |
-| Start-up to 2% | 0 to VDD in 10 us, VREF present | 10.8 | 14.1 | 18.5 | <= 20 | us | extracted core |
-| Start-up peak | same ramp | 1.2019 | 1.2031 | 1.2072 | <= 1.32 | V | extracted core |
-| Peak on EN rising or toggled | 0 and 20 mA | 1.2019 | 1.2032 | 1.2074 | <= 1.32 | V | extracted core |
-| Peak after a brown-out | 1.6-1.2-1.6 V, 0 and 20 mA | 1.2017 | 1.2031 | 1.2073 | <= 1.32 | V | extracted core |
-| Peak after a fast supply dip | 1.6 V to 0.7-1.1 V, 100 ns edges | 1.2017 | 1.2031 | 1.2073 | <= 1.32 | V | extracted core |
-| Quiescent current | no load, enabled | | 53.9 | | <= 60 at tt | uA | extracted core |
+| Output voltage | 10 mA | 1.2000 | 1.2001 | 1.2003 | 1.164-1.236 | V | extracted core |
+| Output error | 0-20 mA, 1.6 and 2.0 V, before trim | 0.28 | 0.40 | 0.59 | <= 3 | % | extracted core |
+| Output error with mismatch | 30 samples, -40 and 105 C, tt | 0.18 | | 1.68 | <= 3 | % | extracted core |
+| Load regulation | 0 to 20 mA | 0.092 | 0.138 | 0.322 | <= 0.2 (stretch, missed) | mV/mA | extracted core |
+| Phase margin | lower of two breaks, 9 loads 0-20 mA | 55.8 | 57.9 | | >= 45 | deg | extracted core |
+| Phase margin at the Cc/divider break | 9 loads 0-20 mA | 55.8 | 57.9 | | >= 45 | deg | extracted core |
+| Phase margin near the mode change | 0.4, 0.6, 0.8 mA | 58.2 | 58.8 | | >= 45 | deg | extracted core |
+| Phase margin, load sourcing into VOUT | 11, 20, 50 uA (tt, ss_cold, ss_hot; see below) | 42.5 | 44.4 | | >= 45 (project, missed) | deg | extracted core |
+| Undershoot | 0.1-20-0.1 mA, 1 us edges | 111.0 | 111.0 | 135.5 | <= 200 | mV | extracted core |
+| Overshoot | same step | 57.0 | 85.6 | 130.5 | <= 200 | mV | extracted core |
+| Settling to 1% | either edge of the same step | 0.41 | 1.26 | 1.30 | <= 1.5 | us | extracted core |
+| Undershoot from 0 A | 0-20-0 mA, 1 us edges | 140.5 | 140.5 | 188.9 | <= 200 | mV | extracted core |
+| Overshoot from 0 A | same step | 68.5 | 91.7 | 135.8 | <= 200 | mV | extracted core |
+| Settling from 0 A | either edge | 0.38 | 1.27 | 1.44 | <= 1.5 | us | extracted core |
+| Rebound after a step to 20 mA | from 0, 0.1, 1, 5 mA | 30.9 | 91.7 | 136.0 | <= 170 (project) | mV | extracted core |
+| VOUT error when G1 is back at VDD | 0.1-20-0.1 mA step | 0.6 | 17.4 | 54.2 | <= 12 (project, missed) | mV | extracted core |
+| VOUT error when G1 is back at VDD | 0-20-0 mA step | 52.5 | 56.0 | 74.8 | <= 12 (project, missed) | mV | extracted core |
+| Output with a sourcing load | 0, 20, 50 uA into VOUT | 1.2019 | 1.2030 | 1.2119 | 1.164-1.236 (project) | V | extracted core |
+| PSRR | 10 kHz, 20 mA | 51.0 | 73.1 | 74.9 | >= 40 | dB | extracted core |
+| PSRR | 1 MHz, 20 mA | 14.2 | 18.0 | 19.6 | >= 20 (stretch, missed) | dB | extracted core |
+| Start-up to 2% | 0 to VDD in 10 us, VREF present | 10.9 | 14.1 | 18.4 | <= 20 | us | extracted core |
+| Start-up peak | same ramp | 1.2019 | 1.2030 | 1.2072 | <= 1.32 | V | extracted core |
+| Peak on EN rising or toggled | 0 and 20 mA | 1.2025 | 1.2035 | 1.2078 | <= 1.32 | V | extracted core |
+| Peak after a brown-out | 1.6-1.2-1.6 V, 0 and 20 mA | 1.2039 | 1.2058 | 1.2075 | <= 1.32 | V | extracted core |
+| Peak after a fast supply dip | 1.6 V to 0.7-1.1 V, 100 ns edges | 1.2017 | 1.2031 | 1.2072 | <= 1.32 | V | extracted core |
+| Quiescent current | no load, enabled | | 54.25 | | <= 60 at tt | uA | extracted core |
 | Bias reference branch | after a supply ramp and EN toggles | 0.67 | 0.93 | 1.34 | >= 0.5 | uA | extracted core |
 | VREF pin current, EN low | | | 6e-8 | 9.3e-5 | <= 0.05 | uA | extracted core |
 | BGOOD fall after ENH | short EN-low pulse | 31.1 | 38.2 | 68.8 | <= 100 | ns | extracted core |
-| Model undershoot difference | 0.1-20-0.1 mA step, model against transistors | 0.8 | 0.8 | 16.2 | <= 20 | mV | model |
-| Model operating point | V1 and G1 at 0.1 mA, against transistors | 0.1 | 0.3 | 2.3 | <= 20 (project) | mV | model |
-| Model phase margin, VFB break | 9 loads 0-20 mA | 61.0 | 64.8 | | >= 45 (project) | deg | model |
-| Model phase margin, Cc/divider break | 9 loads 0-20 mA | 33.6 | 33.6 | | >= 45 (project, missed) | deg | model |
+| Model undershoot difference | 0.1-20-0.1 mA step, model against transistors | 3.4 | 3.4 | 14.3 | <= 20 | mV | model |
+| Model overshoot difference | same step | 7.3 | 178.1 | 213.6 | <= 20 (project, missed) | mV | model |
+| Model undershoot difference from 0 A | 0-20-0 mA step | 1.0 | 25.3 | 56.8 | <= 20 (project, missed) | mV | model |
+| Model operating point | V1 and G1 at 0.1 mA, against transistors | 0.2 | 0.2 | 1.9 | <= 20 (project) | mV | model |
+| Model phase margin, VFB break | 9 loads 0-20 mA | 61.2 | 64.8 | | >= 45 (project) | deg | model |
+| Model phase margin, Cc/divider break | 9 loads 0-20 mA | 31.8 | 31.8 | | >= 45 (project, missed) | deg | model |
 
-Iq rises with temperature, 44.4 uA at -40 C to 67.2 uA at 105 C (tt,
-1.8 V). The 60 uA limit applies at 27 C only.
+The phase margin with a sourcing load comes from `signoff sim
+signoff/ldo.toml loop --at iload=0,-2e-6,-11e-6,-20e-6,-50e-6` at each
+corner; at ff_hot the points at 20 and 50 uA ended with the sink's enable
+latch clear and are not measured (73.7 deg at 11 uA). Every other figure
+comes from the whole run.
+
+Iq rises with temperature, 44.7 uA at -40 C to 67.6 uA at 105 C (tt,
+1.8 V, `make plots` on 2026-12-25). The 60 uA limit applies at 27 C only.
 
 ## Light-load recovery
 
@@ -179,7 +192,7 @@ with the extracted core.
 
 ## Layout
 
-The drawn core measures 238.4 x 172.0 um (41011 um^2, `make layout`). The
+The drawn core measures 239.6 x 172.0 um (41217 um^2, `make layout`). The
 pass array ldo_pass and the output capacitor ldo_cout (16 cap_cmim units,
 about 0.067 mm^2) are placed beside it. Floorplan and checks are in
 doc/ldo_core_layout.md.
@@ -211,6 +224,9 @@ The model holds these parts:
   exist
 - Cc, Cq, Cm-Rm, the gate-drain capacitances of MP1 and MP2, the node
   capacitances, the divider, the soft start's RC and the output capacitor
+- Cn, and the sink: the fast path as K times M20's copy short of its
+  reference (with SX's charge and its diode's knee) and the holding sink
+  as an integrator that the fast path also charges
 
 EN is modelled as a smooth switch that holds V1 and G1 at VDD. Bias
 start-up, BGOOD, the supply monitor and the soft start's clamps are not
@@ -222,25 +238,39 @@ between every pair of loads among 0, 0.1, 1, 5, 10 and 20 mA at each corner.
 `make model-burst` writes sweeps/model_burst.txt, which holds a 200 us
 seeded burst of steps.
 
-Known limits of the model:
+Known limits of the model (model bench, `signoff sim signoff/ldo.toml
+model`, 2026-12-25, with the sink and Cn in the model):
 
 - It matches the transistors' undershoot on the 0.1-20 mA step within
-  16.2 mV at every corner. Its overshoot on that step is far too high
-  (230-322 mV against 53-92 mV at tt, ss_cold and ss_hot, and within 13 mV
-  at ff_hot). Its G1 leads the transistors' by 10-20 ns after the step, and
-  MP1 then overdrives the output. The overshoot columns of the map
-  overstate the transistors in the same way.
+  14.3 mV at every corner. Its overshoot on that step is far too high
+  (264-326 mV against 86-129 mV at tt, ss_cold and ss_hot, and within
+  7.3 mV at ff_hot). Its G1 leads the transistors' by 10-20 ns after the
+  step, and MP1 then overdrives the output. The overshoot columns of the
+  map overstate the transistors in the same way.
+- On the step from and to 0 A its undershoot is within 13.2 mV at ss_cold
+  and ff_hot but 25.3 mV off at tt and 56.8 mV at ss_hot, and its
+  overshoot is too high in the same way as above.
+- The sinks are modelled, but their enable latch is not: they follow EN.
 - At the Cc/divider break it shows 20 deg more lag at 10-20 MHz than the
-  transistors do, and so 33.6-40.6 deg of margin where they have 56-80.
+  transistors do, and so 31.8-39.5 deg of margin where they have 55-80.
   It should not be used to judge that fast loop.
 
-doc/failures.md (items 34 and 35) records what was tried.
+The model_map and model_burst records in sweeps/ were made with the model
+before the sink, and were not made again.
+
+doc/failures.md (items 34, 35 and 42) records what was tried.
 
 ## What stays open
 
 These items are listed in signoff/pending, which CI prints.
 
-- The step from and to exactly 0 A misses undershoot (211.2 mV) and
-  settling (2.63 us) at ss_cold.
-- The model's margin at the second break is not met (see above).
+- VOUT's error when G1 is back at VDD after a falling edge is above its
+  12 mV budget (step 0.6-54.2 mV, step0 52.5-74.8 mV), although both steps
+  settle within 1.5 us.
+- The phase margin with a load sourcing 11-50 uA is 42.5-44.4 deg at
+  ss_cold and tt (45 deg), and a sourcing load must not start before the
+  regulator is up.
+- At the crossing ss_cold_bcs the overshoot is 210-212 mV.
+- The model's overshoot, its undershoot from 0 A and its margin at the
+  second break are not met (see above).
 - The stretch rows for load regulation and PSRR at 1 MHz are missed.

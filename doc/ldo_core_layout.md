@@ -64,12 +64,14 @@ capacitor's span that crosses no spine of V1, VCB or VFB and runs 3 um or
 more from their PMOS tracks, where one exists (Cm's strap to G1 moved this
 way).
 
-The channel has 23 lanes, 4 more than before. Eight of the sink's nets
-(SI, NSD, SN, CS, COB, ES, EQB, EQ) run on the lane of an older net that
-ends below them (VOUTC, VBS, VCB, NT, VFB, VREFF, VBNC, VOUT); the script
-checks that the two pieces of a lane stay 1 um or more apart. The four
-that need a lane of their own (SX, SP, CO, CB) sit right of VCB and left
-of V1, so of V1's wires only its one NMOS track is longer.
+The channel has 24 lanes, 5 more than before. Seven of the sink's nets
+(SI, SN, CS, COB, ES, EQB, EQ) run on the lane of an older net that ends
+below them (VOUTC, VCB, NT, VFB, VREFF, VBNC, VOUT); the script checks
+that the two pieces of a lane stay 1 um or more apart. The five that need
+a lane of their own (NSD, SX, SP, CO, CB) sit right of VCB and left of
+V1, so of V1's wires only its one NMOS track is longer. NSD shared VBS's
+lane at first, but with a smaller Cc (the planted fault cc_undersized)
+XRD's strap came below VBS's end.
 
 ### Sizes
 
@@ -98,11 +100,11 @@ Ohm load (benches/core.sp).
 
 | Item | Result |
 |---|---|
-| Size | 238.4 x 172.0 um (41011 um^2; was 233.6 x 111.7 um, 26086 um^2) |
+| Size | 239.6 x 172.0 um (41217 um^2; was 233.6 x 111.7 um, 26086 um^2) |
 | DRC, kit deck | 0 errors |
 | LVS | 65 devices and 12 ports match (was 26 devices) |
 | rhigh XRD | extracted as rhigh w=1u l=3.7u between NSD and VSS |
-| Wiring capacitance | 1098 fF in all (was 758.5 fF) |
+| Wiring capacitance | 1104 fF in all (was 758.5 fF) |
 | Planted fault cap_plate_via_missing | caught by LVS |
 
 | Corner | VOUT at 10 mA (1.164-1.236 V) |
@@ -119,14 +121,14 @@ and after:
 
 | Net | Before | After | Why it changed |
 |---|---|---|---|
-| V1 | 60.9 fF | 62.6 fF | its NMOS track longer by the new lanes; ENH, BGOOD, VBP and VDD spines now reach the band and cross its PMOS tracks |
-| VCB | 93.4 fF | 96.5 fF | Cn's bottom plate (Metal5 to substrate); its two PMOS tracks and Cc's strap longer; G1's spine no longer beside it |
+| V1 | 60.9 fF | 62.8 fF | its NMOS track longer by the new lanes; ENH, BGOOD, VBP and VDD spines now reach the band and cross its PMOS tracks |
+| VCB | 93.4 fF | 97.2 fF | Cn's bottom plate (Metal5 to substrate); its two PMOS tracks and Cc's strap longer; G1's spine no longer beside it |
 | VFB | 18.4 fF | 25.8 fF | XCA's gates: the comparator row's track over the CS well, the spine up to that row beside VREFF's |
-| VM | 177.3 fF | 179.7 fF | its NMOS track longer; no new connection |
-| G1 | 102.9 fF | 104.9 fF | no new connection; Cm's strap moved (see above) |
-| VOUT | 46.7 fF | 67.5 fF | XMSS and XMSK drains (a 1 um track in rec_out), spine up to the band |
+| VM | 177.3 fF | 179.9 fF | its NMOS track longer; no new connection |
+| G1 | 102.9 fF | 105.1 fF | no new connection; Cm's strap moved (see above) |
+| VOUT | 46.7 fF | 67.3 fF | XMSS and XMSK drains (a 1 um track in rec_out), spine up to the band |
 
-The largest wiring loads are on VSS (463 fF), VDD (226 fF) and VM
+The largest wiring loads are on VSS (466 fF), VDD (227 fF) and VM
 (180 fF). Nothing new connects to V1.
 
 The script also prints its own margins to two rules from the shapes it drew
