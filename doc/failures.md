@@ -595,3 +595,16 @@ run.
     with SI held at 0 V. DC sweeps at ss_cold were about ten times slower
     than at tt (floating nodes, repeated gmin and source stepping); they
     now run with rshunt and start from a saved operating point.
+
+45. **Both planted circuit faults stopped working on the redrawn core.**
+    The whole run of 2026-12-25 failed its faults check. cc_to_ea_output
+    moved Cc's inner plate to V1 but left Cn, whose bottom plate overlaps
+    Cc's, on VCB: the layout shorted V1 to VCB, LVS did not match, and the
+    extracted nets kept no names, so the loop bench's nodesets failed. The
+    patch now moves Cn with Cc, and the loop bench at tt then reads 37.8 deg
+    (`signoff sim signoff/ldo.toml loop --corner tt` on a patched clone).
+    cc_undersized drew Cc at 21 x 21 um: first the layout script stopped
+    (XRD's strap to NSD came below the end of VBS's lane, so NSD now has a
+    lane of its own), then Cm and Rm moved onto Cn and LVS failed. The
+    patch now draws Cc 10 x 45 um, the same capacitance with Cc's height
+    kept, and LVS matches.
