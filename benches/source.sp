@@ -3,9 +3,8 @@ source: Suivo LDO, a load that sources 0, 20 and 50 uA into VOUT, applied after 
 * Timeline: VDD at {vdd} throughout; EN rises at 0.2 us; the bench source
 * (benches/common.inc) is programmed to 0 A until 30 us, then sources
 * 20 uA from 31 us and 50 uA from 161 us (1 us edges); the record ends at
-* 260 us. Before XMKI the holding integrator in ldo_sink took up to 95 us
-* (tt) to settle to 1% after the 20 uA edge and up to 50 us after the
-* 50 uA one, so the levels are held 129 us and 99 us. Steps of 10 ns at
+* 260 us. The levels are held 129 us and 99 us, long against the few us
+* that the holding sink takes to carry a sourced load. Steps of 10 ns at
 * most: the figures are 2 us means.
 *
 * Writes source.dat (time, then vout iset isink iref):

@@ -2,8 +2,8 @@
 .subckt ldo_sink VDD VSS VOUT N18 VFB VREFF ENH BGOOD VBP
 
 * HOLDING PATH
-* Copies of M20 read MP2's 1/10 replica M18 without a gate on V1 (40 fF
-* more on V1 raised the rebound by 40 mV). The integrator SI holds MP2 at
+* Copies of M20 read MP2's 1/10 replica M18, so V1 carries no new gate
+* (V1's load sets the rebound). The integrator SI holds MP2 at
 * 80 x Iref_s whenever a load sources current into VOUT, so the Cc loop
 * keeps MP2's own transconductance there.
 XMCS  SI  N18 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1    ; eighth of M20: I(MP2)/80
@@ -29,6 +29,7 @@ XMSK  VOUT SN VSS VSS sg13_hv_nmos w=8u l=0.5u ng=1    ; x8: 100-270 uA with MP2
 XMKI  SI  SP  VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1    ; x8 of XMDP: ringing under 2 us after a 20-50 uA source starts
 
 * ENABLE
+* The logic is minimum size; the comparator is slow on purpose.
 * Set once VFB is below VREFF + 20 mV (the soft start has caught up),
 * cleared while ENH or BGOOD is low, so that a restart of the soft start
 * with VOUT still up does not empty the output.
