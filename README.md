@@ -121,7 +121,9 @@ clear, so signoff prints the row as not measured.
 
 The light-load recovery (Cn and the sink ldo_sink, doc/datasheet.md)
 brought the step from and to 0 A within its rows at every corner and the
-locked step's settling to 1.304 us at worst. What stays open is in
+locked step's settling to 1.304 us at worst. With a load that reaches 0 A
+within its 1 us edge, the falling edge settles in over 1.5 us at ss_hot,
+ff_hot and ff_hot_wcs. What stays open is in
 signoff/pending and in doc/datasheet.md. signoff/ldo_core.toml judges the
 core alone (DRC with the kit's deck, LVS, extraction, and VOUT at 10 mA
 with the extracted core and its next stage): SIGNOFF PASS.

@@ -46,8 +46,14 @@ Every figure below names its run and its source.
 | Junction temperature | -40 | 27 | 105 | C |
 | Load current | 0 | | 20 | mA |
 | VREF | | 0.400 | | V |
+| VREF source impedance | | | 10 | kOhm |
 | EN high level | 1.08 | 1.2 | 1.32 | V |
-| External load capacitance | | none needed | | |
+| External load capacitance | | none | | |
+
+A higher source impedance slows the soft start, and with 100 kOhm the
+start-up fails its 20 us limit at ss_cold. The figures hold with no
+capacitance on VOUT outside the macro, and with 1 nF added the phase
+margin fails its 45 deg limit.
 
 ## Electrical characteristics
 
@@ -70,7 +76,7 @@ specification's, and signoff holds each row to it.
 | Settling to 1% | either edge of the same step | 0.41 | 1.26 | 1.30 | <= 1.5 | us | extracted core |
 | Undershoot from 0 A | 0-20-0 mA, 1 us edges | 140.5 | 140.5 | 188.9 | <= 200 | mV | extracted core |
 | Overshoot from 0 A | same step | 68.5 | 91.7 | 135.8 | <= 200 | mV | extracted core |
-| Settling from 0 A | either edge | 0.38 | 1.27 | 1.44 | <= 1.5 | us | extracted core |
+| Settling from 0 A | either edge, bench sink (its current trails the falling ramp, about 0.1 mA at its end) | 0.38 | 1.27 | 1.44 | <= 1.5 | us | extracted core |
 | Rebound after a step to 20 mA | from 0, 0.1, 1, 5 mA | 30.9 | 91.7 | 136.0 | <= 170 (project) | mV | extracted core |
 | VOUT error when G1 is back at VDD | 0.1-20-0.1 mA step | 0.6 | 17.4 | 54.2 | <= 12 (project, missed) | mV | extracted core |
 | VOUT error when G1 is back at VDD | 0-20-0 mA step | 52.5 | 56.0 | 74.8 | <= 12 (project, missed) | mV | extracted core |
@@ -175,7 +181,9 @@ edge.
 
 Every figure is within the limits (200 mV, 1.5 us) except the overshoot at
 ss_cold_bcs (slow transistors with low-resistance, low-capacitance
-passives), which is listed in signoff/pending.
+passives), which is listed in signoff/pending. With a load that reaches
+0 A within its 1 us edge, the falling edge settles in over 1.5 us at
+ss_hot, ff_hot and ff_hot_wcs.
 
 ## Curves
 
