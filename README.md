@@ -106,18 +106,19 @@ where the row has them).
 | sourcing_load (project): 0, 20, 50 uA sourced | 1.164-1.236 V | 1.2030-1.2036 V | 1.2019-1.2119 V | met |
 | g1_return_error (project): step, VOUT when G1 is back | <= 12 mV | 17.4 mV | 54.2 mV (ff_hot) | missed, listed |
 | g1_return_error_0a (project): step0 | <= 12 mV | 56.0 mV | 74.8 mV (ff_hot) | missed, listed |
-| sink_margin (project): 0-50 uA sourced | >= 45 deg | 44.4 deg | not measured at ff_hot, 20 and 50 uA | missed, listed |
+| sink_margin (project): 0-50 uA sourced | >= 45 deg | 44.4 deg | 42.6 deg (ss_cold, 50 uA); not measured at ff_hot 20 and 50 uA, ss_cold 20 uA | missed, listed |
 | model_op (project) | <= 20 mV | 0.2 mV (model) | 1.9 mV (model, ss_hot) | met |
 | model_pm (project) | >= 45 deg | 64.8 deg (model) | 61.2 deg (model, ss_cold) | met |
 | model_cc_loop_margin (project) | >= 45 deg | 31.8 deg (model) | 31.8 deg (model, tt) | missed, listed |
 | model_overshoot (project) | <= 20 mV | 178.1 mV (model) | 213.6 mV (model, ss_cold) | missed, listed |
 | model_undershoot_0a (project) | <= 20 mV | 25.3 mV (model) | 56.8 mV (model, ss_hot) | missed, listed |
 
-sink_margin's tt figure (44.4 deg at 50 uA sourced) and its other points
-come from `signoff sim signoff/ldo.toml loop --at
-iload=0,-2e-6,-11e-6,-20e-6,-50e-6` at each corner on the same day: in
-the whole run the two ff_hot points ended with the sink's enable latch
-clear, so signoff prints the row as not measured.
+sink_margin's tt and ss_hot points come from `signoff sim
+signoff/ldo.toml loop --at iload=0,-2e-6,-11e-6,-20e-6,-50e-6` at each of
+those corners, its ss_cold and ff_hot points from the whole run. In the
+whole run the operating point at ss_cold and 20 uA did not converge and
+the two ff_hot points ended with the sink's enable latch clear, so signoff
+prints the row as not measured.
 
 The light-load recovery (Cn and the sink ldo_sink, doc/datasheet.md)
 brought the step from and to 0 A within its rows at every corner and the

@@ -70,7 +70,7 @@ specification's, and signoff holds each row to it.
 | Phase margin | lower of two breaks, 9 loads 0-20 mA | 55.8 | 57.9 | | >= 45 | deg | extracted core |
 | Phase margin at the Cc/divider break | 9 loads 0-20 mA | 55.8 | 57.9 | | >= 45 | deg | extracted core |
 | Phase margin near the mode change | 0.4, 0.6, 0.8 mA | 58.2 | 58.8 | | >= 45 | deg | extracted core |
-| Phase margin, load sourcing into VOUT | 11, 20, 50 uA (tt, ss_cold, ss_hot; see below) | 42.5 | 44.4 | | >= 45 (project, missed) | deg | extracted core |
+| Phase margin, load sourcing into VOUT | 11, 20, 50 uA (tt, ss_cold, ss_hot; see below) | 42.6 | 44.4 | | >= 45 (project, missed) | deg | extracted core |
 | Undershoot | 0.1-20-0.1 mA, 1 us edges | 111.0 | 111.0 | 135.5 | <= 200 | mV | extracted core |
 | Overshoot | same step | 57.0 | 85.6 | 130.5 | <= 200 | mV | extracted core |
 | Settling to 1% | either edge of the same step | 0.41 | 1.26 | 1.30 | <= 1.5 | us | extracted core |
@@ -100,10 +100,12 @@ specification's, and signoff holds each row to it.
 | Model phase margin, Cc/divider break | 9 loads 0-20 mA | 31.8 | 31.8 | | >= 45 (project, missed) | deg | model |
 
 The phase margin with a sourcing load comes from `signoff sim
-signoff/ldo.toml loop --at iload=0,-2e-6,-11e-6,-20e-6,-50e-6` at each
-corner; at ff_hot the points at 20 and 50 uA ended with the sink's enable
-latch clear and are not measured (73.7 deg at 11 uA). Every other figure
-comes from the whole run.
+signoff/ldo.toml loop --at iload=0,-2e-6,-11e-6,-20e-6,-50e-6` at tt and
+ss_hot, and from the whole run at ss_cold and ff_hot. At ss_cold the
+point at 20 uA did not converge to an operating point, and at ff_hot the
+points at 20 and 50 uA ended with the sink's enable latch clear; these are
+not measured (73.8 deg at 11 uA at ff_hot). Every other figure comes from
+the whole run.
 
 Iq rises with temperature, 44.7 uA at -40 C to 67.6 uA at 105 C (tt,
 1.8 V, `make plots` on 2026-12-25). The 60 uA limit applies at 27 C only.

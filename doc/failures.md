@@ -608,3 +608,12 @@ run.
     lane of its own), then Cm and Rm moved onto Cn and LVS failed. The
     patch now draws Cc 10 x 45 um, the same capacitance with Cc's height
     kept, and LVS matches.
+
+46. **The loop bench found no operating point at ss_cold with 20 uA
+    sourced.** In the whole run of 2026-12-25 on the core with NSD on its
+    own lane, the point iload=-2e-05 at ss_cold ended with "Transient op
+    failed, timestep too small" after the DC solution failed, and its run
+    repeated alone failed the same way. The 11 and 50 uA points beside it
+    converge (45.3 and 42.6 deg); before NSD was moved the same point read
+    44.3 deg. The cause was not traced. The point stands unmeasured in
+    signoff/pending under sink_margin.
