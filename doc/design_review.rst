@@ -306,9 +306,9 @@ ss_hot / ff_hot.
      - loop bench at sourcing loads of 0, 2, 11, 20 and 50 uA; row
        sink_margin; source bench, row sourcing_load
      - Open, listed. At 11 / 20 / 50 uA sourced: 47.7 / 46.3 / 44.4 deg
-       (tt), 45.3 / not converged / 42.6 (ss_cold, whole run), 51.9 / 50.9 / 49.5
-       (ss_hot); at ff_hot 73.8 deg at 11 uA, and no operating point with
-       the sink enabled at 20 and 50 uA. 0 and 2 uA: 52.5 deg or more. The
+       (tt), 45.3 / not converged / 42.6 (ss_cold, whole run), 51.9 /
+       50.9 / 49.5 (ss_hot); at ff_hot (whole run) 73.8 deg at 11 uA, and
+       no operating point with the sink enabled at 20 and 50 uA. 0 and 2 uA: 52.5 deg or more. The
        source bench holds 1.2019-1.2119 V at 0, 20 and 50 uA, and its
        2 MHz ringing after each source edge ends within 2-4 us.
    * - LR6

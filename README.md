@@ -113,12 +113,8 @@ where the row has them).
 | model_overshoot (project) | <= 20 mV | 178.1 mV (model) | 213.6 mV (model, ss_cold) | missed, listed |
 | model_undershoot_0a (project) | <= 20 mV | 25.3 mV (model) | 56.8 mV (model, ss_hot) | missed, listed |
 
-sink_margin's tt and ss_hot points come from `signoff sim
-signoff/ldo.toml loop --at iload=0,-2e-6,-11e-6,-20e-6,-50e-6` at each of
-those corners, its ss_cold and ff_hot points from the whole run. In the
-whole run the operating point at ss_cold and 20 uA did not converge and
-the two ff_hot points ended with the sink's enable latch clear, so signoff
-prints the row as not measured.
+sink_margin's points, the runs they come from and the three that are not
+measured are given below the characteristics table of doc/datasheet.md.
 
 The light-load recovery (Cn and the sink ldo_sink, doc/datasheet.md)
 brought the step from and to 0 A within its rows at every corner and the
